@@ -1,0 +1,46 @@
+# ============================================================================
+# Makefile  -  build, benches and tests of gaylift_pump
+# ============================================================================
+PYTHON   ?= python3
+CONFIG   := signoff/gaylift_pump.toml
+KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQ      := build/sequencer
+BENCHES  := drive modes reset idle hiz startup refloop midloop midpump clockdrv hvcore
+
+.PHONY: all sequencer unit test signoff $(BENCHES) clean
+
+all: sequencer
+
+# ----------------------------------------------------------------------------
+# Sequencer netlist
+# ----------------------------------------------------------------------------
+sequencer: $(SEQ)/sequencer.spice
+
+$(SEQ)/cells.lib: $(KIT_LIB)
+	mkdir -p $(SEQ)
+	cp $< $@
+
+$(SEQ)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.ys $(SEQ)/cells.lib
+	TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys -l $(SEQ)/synth.log
+
+$(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) --output $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all unit signoff
+
+# One bench at the typical corner, e.g. make drive
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner tt
+
+clean:
+	rm -rf build

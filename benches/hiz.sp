@@ -1,0 +1,43 @@
+gaylift_pump high-impedance bench
+* ============================================================================
+* hiz.sp  -  output leakage in power-down, 6 V held
+* ============================================================================
+.include ../cells/gaylift_pump.spice
+
+* Supplies, ramped with power_down and hiz high
+vsupply  supply   0      pwl(0 0 10u {vdd})
+rsupply  supply   vdd    1
+vlogic   vlogic   0      pwl(0 0 10u {vdd})
+
+* Stimulus sources
+vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
+vpd      pd_src   0      pwl(0 0 10u {vdd})
+vhiz     hiz_src  0      pwl(0 0 10u {vdd})
+vdrive   drv_src  0      0
+
+* Input buffers
+xbclk    clk_src  0 0 vlogic vlogic clk         sky130_fd_sc_hd__buf_2
+xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2
+xbhiz    hiz_src  0 0 vlogic vlogic hiz         sky130_fd_sc_hd__buf_2
+xbdrive  drv_src  0 0 vlogic vlogic drive       sky130_fd_sc_hd__buf_2
+
+* Macro, electrodes held at 6 V from 20 us
+xdut     vdd 0 clk power_down hiz drive outp outn ready gaylift_pump
+vholdp   holdp    0      pwl(0 0 20u 0 22u 6)
+vholdn   holdn    0      pwl(0 0 20u 0 22u 6)
+rholdp   holdp    outp   1k
+rholdn   holdn    outn   1k
+
+.save v(outp) v(outn) i(vholdp) i(vholdn)
+.tran 10n 80u uic
+
+.control
+run
+meas tran leak_p avg i(vholdp) from=60u to=80u
+meas tran leak_n avg i(vholdn) from=60u to=80u
+let leak_p_na = -leak_p*1e9
+let leak_n_na = -leak_n*1e9
+let leak_na = max(abs(leak_p_na), abs(leak_n_na))
+print leak_p_na leak_n_na leak_na
+.endc
+.end

@@ -1,0 +1,12 @@
+Regulator output range at ss_cold
+=================================
+
+Seen on the midloop bench at ss_cold: Vmid reached only 2.89 V with a 5 uA
+load, and vdrive stopped at 1.30 V with VDD at 1.62 V.
+
+Cause. The five-transistor error amplifier cannot pull its output below about
+its input level less one Vgs, so the driver of the pass device could not take
+the pass gate low enough for a full vdrive.
+
+Fix. A pass-gate driver that can pull the gate to ground (see the regulator's
+own note for the stage that is in use).

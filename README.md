@@ -1,0 +1,63 @@
+# gaylift_pump
+
+gaylift_pump is a hard macro for a SKY130 microcontroller that drives a
+differential high-voltage square wave onto the two electrodes of an
+electrostatic MEMS resonator. A first Dickson pump lifts the 1.62 to 1.98 V
+supply to a regulated mid voltage Vmid of 3.3 V. Level shifters powered from
+Vmid swing the plates of a second Dickson pump for each side, so each output
+settles near Vmid (1 + 2 alpha) - 3 Vd, 7 to 8 V, into 10 pF at a 10 kHz drive.
+Each output is pulled to ground by a stacked, non-floating NMOS switch while
+the other side pumps, and either can be released to high impedance. A
+SystemVerilog sequencer orders reset release, pump enable and the
+high-impedance mode.
+
+## 1. Block diagram
+
+The signal flow is shown below.
+
+```
+ power_down, hiz, drive --> sequencer --> enables, run_p/n, reset_p/n, precharge, ready
+ clk --------------------> clock_driver --phi1/phi2 on vdrive--> mid_pump --vmid--> hv_core
+                                |  '- phase lines p/n (1.8 V) ----------------------> hv_core
+ reference --vref--> mid_regulator --vdrive, vmid_high--> clock_driver
+ hv_core: per side, level shifters -> high pump -> outp/outn, stacked reset switch, vcas hold
+```
+
+The blocks are one SPICE file each in cells/, the sequencer is rtl/sequencer.sv,
+and cells/gaylift_pump.spice holds only their instances.
+
+## 2. Results
+
+RESULTS
+
+## 3. Use
+
+The two commands are these:
+
+    make drive     # the drive bench at the typical corner, through signoff sim
+    make test      # build from source, unit tests, and signoff run, whole
+
+`make` synthesises the sequencer with Yosys to sky130_fd_sc_hd cells and writes
+its SPICE netlist to build/sequencer/ (generated, never committed). Every bench
+can be run alone as `make BENCH` (drive, modes, reset, idle, hiz, startup,
+refloop, midloop, midpump, clockdrv, hvcore).
+
+## 4. Sign-off
+
+The project needs the `signoff` command (installed on the design machines at
+/usr/local/bin/signoff), which runs the benches at the locked corners and holds
+each figure to the specification. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in signoff/pending,
+which CI prints at the end of every run.
+
+| File | Contents |
+|---|---|
+| signoff/gaylift_pump.toml | the configuration of kind models: cells, benches, planted faults |
+| signoff/gaylift_pump.limits.toml | the locked corners and limits, an exact copy |
+| signoff/pending | every row still missed and every part not built yet |
+
+## 5. Tools
+
+ngspice, Yosys (with the sky130_fd_sc_hd Liberty of the PDK), Python 3 with
+NumPy and pytest, and the SKY130 PDK under $PDK_ROOT. The EDA tools come with the
+machine image; .ci/run installs the Python packages it needs.
