@@ -28,7 +28,8 @@ and cells/gaylift_pump.spice holds only their instances.
 
 ## 2. Results
 
-RESULTS
+<!-- results: written by scripts/results_table.py -->
+<!-- end of results -->
 
 ## 3. Use
 
