@@ -65,7 +65,6 @@ cfilter2 smooth 0 300p
 * runs from enable to the last time the filtered Vmid is more than 1 % away
 * from its level at 55 to 60 us. regulator_ua is the supply current of the
 * reference and regulator less the vdrive current.
-.save v(vmid) v(vdrive) v(smooth) vsense_supply#branch vsense_drive#branch
 .control
 tran 5n 100u
 meas tran vmid_v avg v(vmid) from=55u to=60u
@@ -85,6 +84,22 @@ let regulator_ua = 1e6*(supply_ua_raw - drive_ua_raw)
 let dip = vmid_final_v - vmid_dip_v
 let rebound = vmid_rebound_v - vmid_final_v
 let overshoot_pct = 100*(rebound + abs(rebound))/2/dip
+meas tran dbg_vref_a avg v(vref) from=55u to=60u
+meas tran dbg_vref_b avg v(vref) from=95u to=100u
+meas tran dbg_target_a avg v(xregulator.target) from=55u to=60u
+meas tran dbg_target_b avg v(xregulator.target) from=95u to=100u
+meas tran dbg_fb_a avg v(xregulator.fb) from=55u to=60u
+meas tran dbg_fb_b avg v(xregulator.fb) from=95u to=100u
+meas tran dbg_miller_a avg v(xregulator.miller) from=55u to=60u
+meas tran dbg_miller_b avg v(xregulator.miller) from=95u to=100u
+meas tran dbg_amp_out_a avg v(xregulator.amp_out) from=55u to=60u
+meas tran dbg_amp_out_b avg v(xregulator.amp_out) from=95u to=100u
+meas tran dbg_amp_d_a avg v(xregulator.amp_d) from=55u to=60u
+meas tran dbg_amp_d_b avg v(xregulator.amp_d) from=95u to=100u
+meas tran dbg_pass_g_a avg v(xregulator.pass_g) from=55u to=60u
+meas tran dbg_pass_g_b avg v(xregulator.pass_g) from=95u to=100u
+meas tran dbg_tail_a avg v(xregulator.amp_tail) from=55u to=60u
+meas tran dbg_tail_b avg v(xregulator.amp_tail) from=95u to=100u
 print vmid_settle_us
 print regulator_ua
 print overshoot_pct

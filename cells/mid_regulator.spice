@@ -92,68 +92,54 @@ xr64 div_63   vss      vss sky130_fd_pr__res_high_po_0p35 l=100
 * ----------------------------------------------------------------------------
 * Soft-start target
 * ----------------------------------------------------------------------------
-* A slew-limited follower of vref, so the loop tracks a ramp and does not wind
-* up. The follower from fb lifts the target to about fb - 0.4 V at once, so
-* little of the ramp is spent below VDD.
-xsd ss_d   vref   ss_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xso target target ss_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsl ss_d   ss_d   vdd     vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsm target ss_d   vdd     vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xst ss_tail sink_g vss    vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* regular pair and wide loads for headroom at ss_cold
-xct target vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-* 4 pF against the 0.2 uA tail, about 0.05 V/us of target
+* vref through 1 MOhm onto 1 pF, so the target settles within about 10 us.
+* The follower from fb lifts the target to about fb - 0.4 V at once, so little
+* of the ramp is spent below VDD.
+xss1  vref     soft_1   vss sky130_fd_pr__res_high_po_0p35 l=200
+xss2  soft_1   soft_2   vss sky130_fd_pr__res_high_po_0p35 l=200
+xss3  soft_2   soft_3   vss sky130_fd_pr__res_high_po_0p35 l=200
+xss4  soft_3   soft_4   vss sky130_fd_pr__res_high_po_0p35 l=200
+xss5  soft_4   target   vss sky130_fd_pr__res_high_po_0p35 l=200
+* 1 MOhm
+xct target vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF
 xsf vdd    fb     target  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
 * fb on the diode side, so amp_out rises and the pass device closes when Vmid
-* is high. A regular-threshold pair keeps its sources low enough that the
-* loads, which need 0.9 V at ss_cold, leave it in saturation.
-xea amp_d   fb     source_a vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xeb amp_out target source_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* is high. A regular-threshold pair keeps its tail low enough that the loads,
+* which need 0.9 V at ss_cold, leave it in saturation.
+xea amp_d   fb     amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xeb amp_out target amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xel amp_d   amp_d  vdd      vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xem amp_out amp_d  vdd      vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xeta source_a sink_g vss    vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xetb source_b sink_g vss    vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 0.3 uA a side
-xrs1  source_a degen_1  vss sky130_fd_pr__res_high_po_0p35 l=100
-xrs2  degen_1  degen_2  vss sky130_fd_pr__res_high_po_0p35 l=100
-xrs3  degen_2  degen_3  vss sky130_fd_pr__res_high_po_0p35 l=100
-xrs4  degen_3  degen_4  vss sky130_fd_pr__res_high_po_0p35 l=100
-xrs5  degen_4  source_b vss sky130_fd_pr__res_high_po_0p35 l=100
-* 0.5 MOhm between the sources, about 2.8 uS and 0.6 uA of slew current
+xet amp_tail sink_g vss     vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.2 uA tail, gain near 60
 
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-* The driver and pass device are the second stage, so the vdrive pole moves
-* far above the reservoir pole. The zero sits in the forward path, because a
-* lead network on the divider would put a slow pole into the wake-up. Both
-* plates are held at 0 V in power-down, so the driver starts near its
-* operating point.
-xrz1  amp_out  zero_1   vss sky130_fd_pr__res_high_po_0p35 l=100
-xrz2  zero_1   zero_2   vss sky130_fd_pr__res_high_po_0p35 l=100
-xrz3  zero_2   zero_3   vss sky130_fd_pr__res_high_po_0p35 l=100
-xrz4  zero_3   zero_4   vss sky130_fd_pr__res_high_po_0p35 l=100
-xrz5  zero_4   zero_5   vss sky130_fd_pr__res_high_po_0p35 l=100
-xrz6  zero_5   zero_6   vss sky130_fd_pr__res_high_po_0p35 l=100
-xrz7  zero_6   miller   vss sky130_fd_pr__res_high_po_0p35 l=100
-* 0.7 MOhm, zero near 23 kHz
-xmiller miller vdrive sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-* 10 pF, loop crossover near 40 kHz
+* The driver and pass device form the second stage, so the capacitor makes
+* the amplifier an integrator onto vdrive and moves the vdrive pole far above
+* the reservoir pole. The series resistor puts a zero near 16 kHz in the
+* forward path, where it adds no slow pole to the wake-up. Both plates sit at
+* 0 V in power-down, so the driver starts near its operating point.
+xrz1  amp_out  zero_1   vss sky130_fd_pr__res_high_po_0p35 l=200
+xrz2  zero_1   zero_2   vss sky130_fd_pr__res_high_po_0p35 l=200
+xrz3  zero_2   miller   vss sky130_fd_pr__res_high_po_0p35 l=200
+* 0.6 MOhm
+xmiller miller vdrive sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+* 16 pF, loop crossover near 35 kHz
 
 * ----------------------------------------------------------------------------
 * Driver and pass device
 * ----------------------------------------------------------------------------
-xden drive_s enable_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdp drive_n amp_out drive_s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xden drive_s enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdp drive_n amp_out drive_s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wide, so that 1 V of gate drives several uA at ss_cold
 xdd drive_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbl drive_n sink_g  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The 0.2 uA bleed takes the driver's drain leakage at ff_hot, which
-* the 1:400 mirror would otherwise turn into tens of uA of vdrive.
 xdm pass_g  drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd pass_g  pass_g  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpass vdrive pass_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=40 ad=6 as=6 pd=21.2 ps=21.2
@@ -170,7 +156,6 @@ xca comp_d   vref     comp_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 
 xcb comp_out tap_high comp_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl comp_d   comp_d   vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcm comp_out comp_d   vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* short loads for headroom at ss_cold
 xct2 comp_tail sink_g vss       vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.1 uA tail
 
@@ -208,10 +193,7 @@ cw9  enable_b vss 10f
 cw10 comp_out vss 2f
 cw11 high_d   vss 2f
 cw12 amp_d    vss 2f
-cw18 ss_d     vss 2f
-cw19 ss_tail  vss 2f
-cw13 source_a vss 2f
-cw17 source_b vss 2f
+cw13 amp_tail vss 2f
 cw14 miller   vss 2f
 cw15 drive_s  vss 2f
 cw16 drive_n  vss 2f

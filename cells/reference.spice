@@ -114,6 +114,10 @@ xsk bias kick     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218
 * ----------------------------------------------------------------------------
 xoffp bias enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffk kick enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vref is discharged in power-down, because the start-up detects a started
+* core by vref alone, and a charge left on it after a short enable or the
+* supply ramp kept the core in its zero-current state at ss_cold.
+xoffv vref enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -8,5 +8,5 @@ Cause. The five-transistor error amplifier cannot pull its output below about
 its input level less one Vgs, so the driver of the pass device could not take
 the pass gate low enough for a full vdrive.
 
-Fix. A pass-gate driver that can pull the gate to ground (see the regulator's
-own note for the stage that is in use).
+Fix. Not in the circuit yet. A pass-gate driver that pulls the gate near
+ground was tried (see the regulator rework note).

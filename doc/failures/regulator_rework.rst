@@ -1,7 +1,15 @@
 Vmid regulator: range, leakage and wind-up
 ==========================================
 
-Seen on the midloop bench while the loop was brought to every corner.
+A reworked regulator was brought to every corner on the midloop bench
+(overshoot 3.1 % at worst, Vmid 3.26 to 3.33 V with 5 and 35 uA, power-down
+leakage 0.8 nA at ff_hot). In the whole macro at tt it failed: vref fell to
+0.55 V about 75 us into the drive bench, Vmid sagged to 1.65 V and the supply
+rose to 124 uA. The likely cause is the larger mirror on the shared bias line
+of the reference, which disturbs the bandgap once its start-up has let go. The
+first-cut regulator, which meets every tt row in the whole macro, is therefore
+the one in use, and the rework stays in the history for the next attempt. The
+steps of the rework were these.
 
 1. Headroom at ss_cold. Long PMOS loads left low-threshold input pairs in
    triode, so the target sat 86 mV low and Vmid settled at 3.04 V with vdrive at

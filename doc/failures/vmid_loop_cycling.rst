@@ -11,5 +11,5 @@ compensation capacitor alone made the fast corners worse (79 % overshoot at
 ff_cold).
 
 Fix. The pass chain went back to W = 100 um with 0.5 pF compensation, which
-holds at tt. The loop at the other corners is reworked with an inner vdrive
-loop, recorded in the Vmid regulator's own note once it holds.
+holds at tt. The loop at the other corners is still open (see the regulator
+rework note).
