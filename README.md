@@ -26,6 +26,18 @@ The signal flow is shown below.
 The blocks are one SPICE file each in cells/, the sequencer is rtl/sequencer.sv,
 and cells/gaylift_pump.spice holds only their instances.
 
+The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, ground |
+| clk | input | 2 MHz clock, may keep running in power-down |
+| power_down | input | asynchronous, high holds the macro off, high while vdd ramps |
+| hiz | input | high releases both outputs |
+| drive | input | 10 kHz, high pumps outp and resets outn, low the reverse |
+| outp, outn | output | 0 V or the high level, 10 pF each |
+| ready | output | high once the wake-up sequence has finished |
+
 ## 2. Results
 
 <!-- results: written by scripts/results_table.py -->
@@ -57,7 +69,18 @@ which CI prints at the end of every run.
 | signoff/gaylift_pump.limits.toml | the locked corners and limits, an exact copy |
 | signoff/pending | every row still missed and every part not built yet |
 
-## 5. Tools
+## 5. State of the design
+
+The circuit is a first cut at transistor level: no block is drawn yet, every
+figure comes from the schematic with estimated wire loads, and the Python
+model and the sequencer's own tests are still to come. signoff/pending lists
+every open item with its best figure. The main ones are the Vmid loop at the
+slow and fast corners, the power-down current at ff_hot, and high-pump node 1,
+which falls below the plan's -0.3 V floor on the first cycles after a restart.
+doc/failures/ keeps a short note on each design failure met so far, with its
+cause and fix, and doc/design_review.rst keeps the review of the plan.
+
+## 6. Tools
 
 ngspice, Yosys (with the sky130_fd_sc_hd Liberty of the PDK), Python 3 with
 NumPy and pytest, and the SKY130 PDK under $PDK_ROOT. The EDA tools come with the
