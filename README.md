@@ -41,6 +41,36 @@ The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
 ## 2. Results
 
 <!-- results: written by scripts/results_table.py -->
+
+The table below is signoff's spec/table.md of the CI run of 2026-12-23 (signoff run signoff/gaylift_pump.toml in a clean clone, 3980 s). Every figure comes from the
+schematic (transistor netlists with estimated wire loads); no block is drawn yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Settled output high level, lower side | at least 6 |  | V |  |  |  | not measured |
+| Difference of the two sides' settled high levels under mismatch | at most 2 | 195.04 | % | tt sample 8 | 2.0345 | 195.04 | missed on the schematic |
+| Highest output level in the measured period, either side | at most 9.5 |  | V |  |  |  | not measured |
+| Largest gate-source or gate-drain voltage of any 5 V MOS device | at most 5.5 |  | V |  |  |  | not measured |
+| Largest drain-source, drain-body or source-body voltage of any 5 V MOS device | at most 10.5 |  | V |  |  |  | not measured |
+| Largest voltage across any capacitor of the kit | at most 5 |  | V |  |  |  | not measured |
+| Drive period over the rising edge's time constant, worse side | at least 14 |  |  |  |  |  | not measured |
+| Output fall time from 90 % to 10 % at reset | at most 1 | 0.26951 | us | ss_cold | 0.12624 | 0.26951 | met on the schematic |
+| Power-down release to 90 % of the settled output | at most 50 |  | us |  |  |  | not measured |
+| Average supply current over the measured drive period | at most 60 | 99.53 | uA | tt | 99.53 | 99.53 | missed on the schematic |
+| Supply current in power-down, sequencer included | at most 200 | 638.53 | nA | ff_hot | 638.53 | 638.53 | missed on the schematic |
+| Output leakage in high-impedance mode with 6 V held on the electrode | at most 1 | 0.11079 | nA | tt temp=85 | 0.036728 | 0.11079 | met on the schematic (stretch) |
+| Amplitude of the 10 kHz fundamental of outp minus outn | at least 8 | 7.7255 | V | tt | 7.7255 | 7.7255 | missed on the schematic |
+| Amplitude of the 10 kHz fundamental of outp minus outn, every corner | at least 6.97 |  | V |  |  |  | not measured |
+| Power-down release to the reference within 1 % of its final value | at most 10 | 2.0356 | us | ss_cold | 1.4007 | 2.0356 | met on the schematic |
+| Phase margin of the reference amplifier's loop | at least 45 | 85.032 | deg | ff_hot | 85.032 | 87.224 | met |
+| Vmid overshoot after a 30 uA load step | at most 25 | 63.947 | % | ff_hot | 1.3252 | 63.947 | missed on the schematic |
+| Model's settled output against the transistors' | at most 10 |  | % |  |  |  | not measured |
+| Mismatches between the sequencer and its reference model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing, DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+
 <!-- end of results -->
 
 ## 3. Use
@@ -74,9 +104,14 @@ which CI prints at the end of every run.
 The circuit is a first cut at transistor level: no block is drawn yet, every
 figure comes from the schematic with estimated wire loads, and the Python
 model and the sequencer's own tests are still to come. signoff/pending lists
-every open item with its best figure. The main ones are the Vmid loop at the
-slow and fast corners, the power-down current at ff_hot, and high-pump node 1,
-which falls below the plan's -0.3 V floor on the first cycles after a restart.
+every open item with its best figure. In the run of section 2 the reset fall, the
+reference start-up and the reference loop meet their rows at every corner. The
+Vmid loop is marginal in the whole macro, which leaves the supply current and
+the fundamental short at tt, the side match short under mismatch, one side idle
+at ss_cold and the output over 9.5 V at ff_hot. The ff_cold drive and modes runs
+passed their time limits. The power-down current is 639 nA at ff_hot, and
+high-pump node 1 falls below the plan's -0.3 V floor on the first cycles after a
+restart.
 doc/failures/ keeps a short note on each design failure met so far, with its
 cause and fix, and doc/design_review.rst keeps the review of the plan.
 
