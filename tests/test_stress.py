@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import stress  # noqa: E402
 
 
-def figures(netlist="cells.spice", raw="run.raw"):
+def figures(netlist="cells.spice", raw="run.rawtext"):
     found = stress.devices(*stress.read_circuit([(CASES / netlist).read_text(), (CASES / "deck.sp").read_text()]))
     return {name: volts for name, (volts, _) in stress.worst_pairs(stress.read_raw(CASES / raw), found).items()}
 
@@ -28,7 +28,7 @@ def test_known_waveform():
 
 def test_worst_device_named():
     found = stress.devices(*stress.read_circuit([(CASES / "cells.spice").read_text(), (CASES / "deck.sp").read_text()]))
-    worst = stress.worst_pairs(stress.read_raw(CASES / "run.raw"), found)
+    worst = stress.worst_pairs(stress.read_raw(CASES / "run.rawtext"), found)
     assert worst["gate_stress_v"][1] == "x1.xm1 vgd"
     assert worst["cap_stress_v"][1] == "x1.xc1 c0-c1"
 
@@ -47,7 +47,7 @@ def test_hierarchical_node_names():
     assert nodes["x1.xm2"] == ["n2", "n3", "x1.inner", "0"]
 
 
-@pytest.mark.parametrize("raw", ["garbled.raw", "cut.raw", "missing_node.raw", "absent.raw"])
+@pytest.mark.parametrize("raw", ["garbled.rawtext", "cut.rawtext", "missing_node.rawtext", "absent.rawtext"])
 def test_bad_input_fails(raw):
     done = subprocess.run([sys.executable, str(ROOT / "scripts/stress.py"), "--netlist", str(CASES / "cells.spice"),
                            "--deck", str(CASES / "deck.sp"), "--raw", str(CASES / raw)], capture_output=True, text=True)
@@ -59,4 +59,4 @@ def test_netlist_without_rated_devices_fails(tmp_path):
     (tmp_path / "empty.spice").write_text(".subckt block top middle bottom vss\n.ends block\n")
     with pytest.raises(stress.StressError):
         found = stress.devices(*stress.read_circuit([(tmp_path / "empty.spice").read_text(), (CASES / "deck.sp").read_text()]))
-        stress.worst_pairs(stress.read_raw(CASES / "run.raw"), found)
+        stress.worst_pairs(stress.read_raw(CASES / "run.rawtext"), found)
