@@ -16,8 +16,8 @@ plan against its budgets gave C1.
 ===========
 
 The table gives each failing case, its severity, the fix and the bench or run
-that covers it. A covering run named here is only claimed where the status
-column of section 3 says it has run.
+that covers it. Whether a covering run has met its row is not claimed here;
+section 3 says where that is kept.
 
 .. list-table::
    :header-rows: 1
