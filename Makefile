@@ -38,9 +38,10 @@ signoff: all
 
 test: all unit signoff
 
-# One bench at the typical corner, e.g. make drive
+# One bench at the typical corner, nominal sample only, e.g. make drive
 $(BENCHES): all
-	signoff sim $(CONFIG) $@ --corner tt
+	@echo "signoff sim: bench $@ at tt, nominal sample only (the whole-macro benches take a few CPU minutes)"
+	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -4,43 +4,69 @@ gaylift_pump drive bench
 * ============================================================================
 .include ../cells/gaylift_pump.spice
 
+* ----------------------------------------------------------------------------
 * Supplies
-* The run starts from zero (uic), because the series top capacitors of the
-* high pumps leave a node with no DC path, so the supplies ramp up first.
+* ----------------------------------------------------------------------------
+* The run starts from zero (uic) and ramps the supplies with power_down high.
 vsupply  supply   0      pwl(0 0 2u {vdd})
 rsupply  supply   vdd    1
 vlogic   vlogic   0      pwl(0 0 2u {vdd})
 
-* Stimulus sources
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* wake at 10 us, drive falls at 60 us and rises at 110 us
 vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
-vpd      pd_src   0      pwl(0 0 2u {vdd} 10u {vdd} 10.002u 0)
+vpd      pd_src   0      pwl(0 {vdd} 10u {vdd} 10.002u 0)
 vhiz     hiz_src  0      0
-vdrive   drv_src  0      pwl(0 0 2u {vdd} 60u {vdd} 60.002u 0 110u 0 110.002u {vdd})
+vdrive   drv_src  0      pwl(0 {vdd} 60u {vdd} 60.002u 0 110u 0 110.002u {vdd})
 
-* Input buffers
 xbclk    clk_src  0 0 vlogic vlogic clk         sky130_fd_sc_hd__buf_2
 xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2
 xbhiz    hiz_src  0 0 vlogic vlogic hiz         sky130_fd_sc_hd__buf_2
 xbdrive  drv_src  0 0 vlogic vlogic drive       sky130_fd_sc_hd__buf_2
 
+* ----------------------------------------------------------------------------
 * Macro and electrodes
+* ----------------------------------------------------------------------------
 xdut     vdd 0 clk power_down hiz drive outp outn ready gaylift_pump
 cloadp   outp     0      10p
 cloadn   outn     0      10p
 
+* ----------------------------------------------------------------------------
 * Fundamental at 10 kHz
+* ----------------------------------------------------------------------------
 bsine    fsin     0      v=(v(outp)-v(outn))*sin(2*3.14159265358979*1e4*(time-60e-6))
 bcosine  fcos     0      v=(v(outp)-v(outn))*cos(2*3.14159265358979*1e4*(time-60e-6))
 
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* The 50 ns step bound only stops the step from growing across quiet spans,
+* and the clock edges set the step elsewhere. chgtol is set below the charge
+* on the standard cells' internal nodes, whose netlists carry no junction
+* areas; at the default of 10 fC the step control ignored those nodes and a
+* flip-flop of the sequencer changed state between clock edges.
+.option chgtol=1e-16
 .save v(outp) v(outn) v(xdut.vmid) i(vsupply) v(fsin) v(fcos) v(xdut.xcore.vcas)
++      v(ready) v(power_down) v(hiz) v(drive) v(xdut.skip)
++      v(xdut.reset_p) v(xdut.reset_n) v(xdut.run_p) v(xdut.run_n)
++      v(xdut.precharge) v(xdut.clock_enable) v(xdut.vref) v(xdut.phi1) v(xdut.phi2)
 +      v(xdut.xcore.xside_p.node1) v(xdut.xcore.xside_p.node2)
 +      v(xdut.xcore.xside_n.node1) v(xdut.xcore.xside_n.node2)
-.tran 5n 160u uic
++      v(xdut.xcore.xside_p.plate_a) v(xdut.xcore.xside_p.plate_b)
++      v(xdut.xcore.xside_n.plate_a) v(xdut.xcore.xside_n.plate_b)
+.tran 50n 160u uic
 
 .control
+set filetype=binary
 run
+rusage all
+write drive.raw
 
+* ----------------------------------------------------------------------------
 * Settled levels, last 2 us of each high half-period
+* ----------------------------------------------------------------------------
 meas tran voh_n avg v(outn) from=108u to=110u
 meas tran voh_p avg v(outp) from=158u to=160u
 let voh_min_v = min(voh_n, voh_p)
@@ -49,32 +75,55 @@ meas tran peak_p max v(outp) from=60u to=160u
 meas tran peak_n max v(outn) from=60u to=160u
 let voh_max_v = max(peak_p, peak_n)
 
+* ----------------------------------------------------------------------------
 * Rising edges
+* ----------------------------------------------------------------------------
+* tau is the area between the settled level and the output over the
+* half-period, divided by the settled level. A slow tail counts in full.
+let deficit_n = voh_n - v(outn)
+let deficit_p = voh_p - v(outp)
+meas tran area_n integ deficit_n from=60u to=110u
+meas tran area_p integ deficit_p from=110u to=160u
+let tau_n_us = 1e6*area_n/voh_n
+let tau_p_us = 1e6*area_p/voh_p
+let t_over_tau = 100/max(tau_n_us, tau_p_us)
 let level_n = 0.632*voh_n
 let level_p = 0.632*voh_p
 meas tran edge_n when v(outn)=$&level_n rise=1 td=60u
 meas tran edge_p when v(outp)=$&level_p rise=1 td=110u
-let tau_n_us = (edge_n - 60e-6)*1e6
-let tau_p_us = (edge_p - 110e-6)*1e6
-let t_over_tau = 100/max(tau_n_us, tau_p_us)
+let crossing_n_us = (edge_n - 60e-6)*1e6
+let crossing_p_us = (edge_p - 110e-6)*1e6
 
+* ----------------------------------------------------------------------------
 * Wake-up
+* ----------------------------------------------------------------------------
 let level_wake = 0.9*voh_p
 meas tran wake_at when v(outp)=$&level_wake rise=1 td=10u
 let wake_us = (wake_at - 10e-6)*1e6
 
+* ----------------------------------------------------------------------------
 * Supply and fundamental
+* ----------------------------------------------------------------------------
 meas tran supply_avg avg i(vsupply) from=60u to=160u
 let supply_ua = -supply_avg*1e6
 meas tran fsin_int integ v(fsin) from=60u to=160u
 meas tran fcos_int integ v(fcos) from=60u to=160u
 let fundamental_v = 2/100e-6*sqrt(fsin_int^2 + fcos_int^2)
 
+* ----------------------------------------------------------------------------
 * Vmid
+* ----------------------------------------------------------------------------
 meas tran vmid_min_v min v(xdut.vmid) from=60u to=160u
 meas tran vmid_max_v max v(xdut.vmid) from=0 to=160u
+meas tran vmid_top_n max v(xdut.vmid) from=100u to=110u
+meas tran vmid_bottom_n min v(xdut.vmid) from=100u to=110u
+meas tran vmid_top_p max v(xdut.vmid) from=150u to=160u
+meas tran vmid_bottom_p min v(xdut.vmid) from=150u to=160u
+let vmid_ripple_v = max(vmid_top_n - vmid_bottom_n, vmid_top_p - vmid_bottom_p)
 
+* ----------------------------------------------------------------------------
 * High-pump nodes and cascode, from wake-up on
+* ----------------------------------------------------------------------------
 meas tran node1p_min min v(xdut.xcore.xside_p.node1) from=10u to=160u
 meas tran node2p_min min v(xdut.xcore.xside_p.node2) from=10u to=160u
 meas tran node1n_min min v(xdut.xcore.xside_n.node1) from=10u to=160u
@@ -84,6 +133,19 @@ let cascode_gap_p = v(outp) - v(xdut.xcore.vcas)
 let cascode_gap_n = v(outn) - v(xdut.xcore.vcas)
 let cascode_margin_v = 5 - max(vecmax(cascode_gap_p), vecmax(cascode_gap_n))
 
-print voh_min_v voh_max_v side_mismatch_pct t_over_tau tau_n_us tau_p_us wake_us supply_ua fundamental_v node_min_v cascode_margin_v
+* ----------------------------------------------------------------------------
+* Sequencer
+* ----------------------------------------------------------------------------
+* power_down and hiz are steady after 10 us, so every fall of ready after
+* that is a false restart.
+let ready_high = v(ready) gt {vdd/2}
+let points = length(ready_high)
+let ready_before = ready_high[0, points - 2]
+let ready_after = ready_high[1, points - 1]
+let steady = time[1, points - 1] gt 10.5u
+let ready_falls = mean((ready_before and not(ready_after))*steady)*(points - 1)
+
+print voh_min_v voh_max_v side_mismatch_pct t_over_tau tau_n_us tau_p_us crossing_n_us crossing_p_us
+print wake_us supply_ua fundamental_v vmid_min_v vmid_max_v vmid_ripple_v node_min_v cascode_margin_v ready_falls
 .endc
 .end

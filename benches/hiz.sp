@@ -4,7 +4,7 @@ gaylift_pump high-impedance bench
 * ============================================================================
 .include ../cells/gaylift_pump.spice
 
-* Supplies, ramped with power_down and hiz high
+* Supplies, ramped with power_down high and hiz low
 vsupply  supply   0      pwl(0 0 10u {vdd})
 rsupply  supply   vdd    1
 vlogic   vlogic   0      pwl(0 0 10u {vdd})
@@ -12,7 +12,9 @@ vlogic   vlogic   0      pwl(0 0 10u {vdd})
 * Stimulus sources
 vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
 vpd      pd_src   0      pwl(0 0 10u {vdd})
-vhiz     hiz_src  0      pwl(0 0 10u {vdd})
+* hiz rises at 12 us, and the entry count releases the outputs before the
+* electrode sources rise at 20 us.
+vhiz     hiz_src  0      pwl(0 0 12u 0 12.002u {vdd})
 vdrive   drv_src  0      0
 
 * Input buffers
@@ -29,10 +31,12 @@ rholdp   holdp    outp   1k
 rholdn   holdn    outn   1k
 
 .save v(outp) v(outn) i(vholdp) i(vholdn)
-.tran 10n 80u uic
+.option chgtol=1e-16
+.tran 200n 80u uic
 
 .control
 run
+rusage all
 meas tran leak_p avg i(vholdp) from=60u to=80u
 meas tran leak_n avg i(vholdn) from=60u to=80u
 let leak_p_na = -leak_p*1e9

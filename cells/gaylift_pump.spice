@@ -14,16 +14,17 @@
 xsequencer vdd vss clk power_down hiz drive clock_enable reference_enable precharge
 +          run_p run_n reset_p reset_n ready sequencer
 
-* Reference and Vmid loop
+* Reference and Vmid skip control
 xreference vdd vss reference_enable vref bias reference
-xregulator vdd vss clk reference_enable vref bias vmid vdrive vmid_high mid_regulator
+xregulator vdd vss clk reference_enable vref bias vmid skip mid_regulator
 
 * Clocks and mid pump
-xclock     vdd vss vdrive clk clock_enable vmid_high run_p run_n phi1 phi2
-+          phase_a_p phase_b_p phase_a_n phase_b_n clock_driver
+xclock     vdd vss clk clock_enable skip run_p run_n phi1 phi2
++          phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
 xmid       vdd vss phi1 phi2 precharge vmid mid_pump
 
 * High-voltage core
-xcore      vdd vss vmid phase_a_p phase_b_p phase_a_n phase_b_n reset_p reset_n outp outn hv_core
+xcore      vdd vss vmid phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n
++          reset_p reset_n outp outn hv_core
 
 .ends gaylift_pump
