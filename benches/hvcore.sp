@@ -1,35 +1,36 @@
-hv_core driven side by side at 10 kHz
+hvcore: hv_core driven side by side at 10 kHz
 * ============================================================================
 * hvcore.sp  -  hv_core pumping outp and outn in turn
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/hv_core.spice
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-.param period   = 500n
-.param gap      = 20n
-.param edge     = 2n
-.param width    = {period/2 - gap - edge}
-.param half     = 50u
-.param t_ramp   = 200n
-.param t_start  = 1u
-.param t_end    = {t_start + 4*half}
+.param period  = 500n
+.param gap     = 20n
+.param edge    = 2n
+.param width   = {period/2 - gap - edge}
+.param half    = 50u
+.param t_ramp  = 200n
+.param t_start = 6u
+.param t_end   = {t_start + 4*half}
 
-* run edges fall inside the gap before a phase b pulse, so every restart
-* begins with phase b
-.param t_edge   = {t_start - 10n}
+* Pumping starts once the reservoir has charged. Run edges fall in the gap
+* before a phase b pulse, and every restart begins with the feed line and
+* then a whole phase b pulse.
+.param t_edge  = {t_start - 10n}
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 Vsupply     vdd_source  0    pwl(0 0 {t_ramp} {vdd})
 Rsupply     vdd_source  vdd  1
-Vmid_source vmid_source 0    pwl(0 0 {t_ramp} 3.3)
-Rmid        vmid_source vmid 3k
-Cmid        vmid        0    200p
+
+* The mid pump is a 3.0 V source behind 2 kOhm, which gives 75 to 150 uA for
+* a 0.15 to 0.3 V shortfall, about its full strength over the corners.
+Vmid_source vmid_source 0    pwl(0 0 {t_ramp} 3.0)
+Rmid        vmid_source vmid 2k
+Cmid        vmid        0    500p
 
 * ----------------------------------------------------------------------------
 * Clocks and side selection
@@ -38,63 +39,114 @@ Vphase_b phase_b_clock 0 pulse(0 {vdd} {t_start}          {edge} {edge} {width} 
 Vphase_a phase_a_clock 0 pulse(0 {vdd} {t_start+period/2} {edge} {edge} {width} {period})
 Vrun_p   run_p         0 pulse(0 {vdd} {t_edge}        {edge} {edge} {half-edge} {2*half})
 Vrun_n   run_n         0 pulse(0 {vdd} {t_edge+half}   {edge} {edge} {half-edge} {2*half})
-Vreset_n reset_n_in    0 pulse(0 {vdd} {t_edge}        {edge} {edge} {half-edge} {2*half})
-Vreset_p reset_p_in    0 pulse({vdd} 0 {t_edge}        {edge} {edge} {half-edge} {2*half})
 
-* gating and buffers from the kit
+* kit gates
 Xgate_ap phase_a_clock run_p 0 0 vdd vdd phase_a_p sky130_fd_sc_hd__and2_2
 Xgate_bp phase_b_clock run_p 0 0 vdd vdd phase_b_p sky130_fd_sc_hd__and2_2
 Xgate_an phase_a_clock run_n 0 0 vdd vdd phase_a_n sky130_fd_sc_hd__and2_2
 Xgate_bn phase_b_clock run_n 0 0 vdd vdd phase_b_n sky130_fd_sc_hd__and2_2
-Xbuf_rp  reset_p_in          0 0 vdd vdd reset_p   sky130_fd_sc_hd__buf_2
-Xbuf_rn  reset_n_in          0 0 vdd vdd reset_n   sky130_fd_sc_hd__buf_2
+Xfeed_p  run_p               0 0 vdd vdd feed_p    sky130_fd_sc_hd__buf_2
+Xfeed_n  run_n               0 0 vdd vdd feed_n    sky130_fd_sc_hd__buf_2
+Xreset_p run_n               0 0 vdd vdd reset_p   sky130_fd_sc_hd__buf_2
+Xreset_n run_p               0 0 vdd vdd reset_n   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Core and loads
+* Core and electrodes
 * ----------------------------------------------------------------------------
-Xcore vdd 0 vmid phase_a_p phase_b_p phase_a_n phase_b_n reset_p reset_n outp outn hv_core
+Xcore vdd 0 vmid phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n reset_p reset_n
++ outp outn hv_core
 Cload_p outp 0 10p
 Cload_n outn 0 10p
 
-* ----------------------------------------------------------------------------
-* Measurement helpers
-* ----------------------------------------------------------------------------
-* The rise threshold is taken from the level outp reached in its first high
-* half-period, held on a bench capacitor, because a .meas result cannot feed
-* a later WHEN.
-Vsample sample 0 pwl(0 1 {t_start+half-60n} 1 {t_start+half-50n} 0)
-Ssample outp held sample 0 sampler
-.model sampler sw vt=0.5 vh=0.1 ron=100 roff=1e15
-Chold   held    0 1p
-E63     level63 0 held 0 0.632
-Estress_p stress_p 0 outp xcore.vcas 1
-Estress_n stress_n 0 outn xcore.vcas 1
+* middle nodes 1 V off their split
+.ic v(xcore.xside_p.middle)=1 v(xcore.xside_n.middle)=1
 
 * ----------------------------------------------------------------------------
 * Run and measures
 * ----------------------------------------------------------------------------
-.save v(outp) v(outn) v(level63) v(stress_p) v(stress_n) v(xcore.vcas) i(Vmid_source)
-+ v(xcore.xside_p.node1) v(xcore.xside_p.node2) v(xcore.xside_n.node1) v(xcore.xside_n.node2)
-* start from rest (uic), because the midpoint of the series top capacitor
-* has no DC path and the operating point is singular
-.tran 5n {t_end} uic
+.save v(outp) v(outn) v(vmid) i(Vmid_source) v(xcore.vcas)
++ v(xcore.xside_p.node1) v(xcore.xside_p.node2) v(xcore.xside_p.middle)
++ v(xcore.xside_p.plate_a) v(xcore.xside_p.plate_b)
++ v(xcore.xside_n.node1) v(xcore.xside_n.node2) v(xcore.xside_n.middle)
++ v(xcore.xside_n.plate_a) v(xcore.xside_n.plate_b)
 
-.meas tran voh_p_v  avg v(outp) from={t_start+3*half-2u} to={t_start+3*half}
-.meas tran voh_n_v  avg v(outn) from={t_start+4*half-2u} to={t_start+4*half}
-.meas tran t_rise   when v(outp)=v(level63) rise=1 td={t_start+2*half}
-.meas tran tau_us   param='(t_rise - t_start - 2*half)*1e6'
+* The run starts from rest (uic) to keep the middle nodes' offset. TMAX is
+* given explicitly, because a small print step would cap the time step.
+.tran 100n {t_end} 0 100n uic
 
-.meas tran low_p1   min v(xcore.xside_p.node1) from={t_start} to={t_end}
-.meas tran low_p2   min v(xcore.xside_p.node2) from={t_start} to={t_end}
-.meas tran low_n1   min v(xcore.xside_n.node1) from={t_start} to={t_end}
-.meas tran low_n2   min v(xcore.xside_n.node2) from={t_start} to={t_end}
-.meas tran node_min_v param='min(min(low_p1, low_p2), min(low_n1, low_n2))'
+.control
+run
+rusage all
 
-.meas tran vcas_v   avg v(xcore.vcas) from={t_start+3*half-2u} to={t_start+3*half}
-.meas tran stress_pmax max v(stress_p) from={t_start} to={t_end}
-.meas tran stress_nmax max v(stress_n) from={t_start} to={t_end}
-.meas tran cascode_margin_v param='5.0 - max(stress_pmax, stress_nmax)'
+* times
+let half     = 50e-6
+let t_start  = 6e-6
+let t_first  = t_start + half - 10e-9
+let t_rise_n = t_start + 3*half - 10e-9
+let t_rise_p = t_start + 2*half - 10e-9
+let t_stop_p = t_start + 3*half
+let t_stop_n = t_start + 4*half
+let t_late_p = t_stop_p - 2e-6
+let t_late_n = t_stop_n - 2e-6
 
-.meas tran vmid_avg avg i(Vmid_source) from={t_start+2*half} to={t_end}
-.meas tran vmid_ua  param='-vmid_avg*1e6'
+* settled levels, last 2 us of the second high half-period of each side
+meas tran voh_p_v avg v(outp) from=$&t_late_p to=$&t_stop_p
+meas tran voh_n_v avg v(outn) from=$&t_late_n to=$&t_stop_n
+
+* rising edges, area between the settled level and the output
+meas tran area_p integ v(outp) from=$&t_rise_p to=$&t_stop_p
+meas tran area_n integ v(outn) from=$&t_rise_n to=$&t_stop_n
+let tau_p_us = 1e6*(voh_p_v*(t_stop_p - t_rise_p) - area_p)/voh_p_v
+let tau_n_us = 1e6*(voh_n_v*(t_stop_n - t_rise_n) - area_n)/voh_n_v
+let t_over_tau = 100/max(tau_p_us, tau_n_us)
+
+* 63.2 % crossings
+let level_p = 0.632*voh_p_v
+let level_n = 0.632*voh_n_v
+meas tran cross_p when v(outp)=$&level_p rise=1 td=$&t_rise_p
+meas tran cross_n when v(outn)=$&level_n rise=1 td=$&t_rise_n
+let t63_p_us = 1e6*(cross_p - t_rise_p)
+let t63_n_us = 1e6*(cross_n - t_rise_n)
+
+* high-pump nodes from the first restart on
+meas tran low_p1 min v(xcore.xside_p.node1)  from=$&t_first to=$&t_stop_n
+meas tran low_p2 min v(xcore.xside_p.node2)  from=$&t_first to=$&t_stop_n
+meas tran low_pm min v(xcore.xside_p.middle) from=$&t_first to=$&t_stop_n
+meas tran low_n1 min v(xcore.xside_n.node1)  from=$&t_first to=$&t_stop_n
+meas tran low_n2 min v(xcore.xside_n.node2)  from=$&t_first to=$&t_stop_n
+meas tran low_nm min v(xcore.xside_n.middle) from=$&t_first to=$&t_stop_n
+let node_min_v = min(min(min(low_p1, low_p2), low_pm), min(min(low_n1, low_n2), low_nm))
+
+* plates, from the first restart on
+meas tran low_pa min v(xcore.xside_p.plate_a) from=$&t_first to=$&t_stop_n
+meas tran low_pb min v(xcore.xside_p.plate_b) from=$&t_first to=$&t_stop_n
+meas tran low_na min v(xcore.xside_n.plate_a) from=$&t_first to=$&t_stop_n
+meas tran low_nb min v(xcore.xside_n.plate_b) from=$&t_first to=$&t_stop_n
+let plate_min_v = min(min(low_pa, low_pb), min(low_na, low_nb))
+
+* cascode gate against each output
+let gap_p = v(outp) - v(xcore.vcas)
+let gap_n = v(outn) - v(xcore.vcas)
+let cascode_margin_v = 5 - max(vecmax(gap_p), vecmax(gap_n))
+let vcas_max_v = vecmax(v(xcore.vcas))
+
+* every MIM of the core over the whole run
+let cap_p1 = abs(v(xcore.xside_p.node1) - v(xcore.xside_p.plate_a))
+let cap_p2 = abs(v(xcore.xside_p.node2) - v(xcore.xside_p.middle))
+let cap_p3 = abs(v(xcore.xside_p.middle) - v(xcore.xside_p.plate_b))
+let cap_n1 = abs(v(xcore.xside_n.node1) - v(xcore.xside_n.plate_a))
+let cap_n2 = abs(v(xcore.xside_n.node2) - v(xcore.xside_n.middle))
+let cap_n3 = abs(v(xcore.xside_n.middle) - v(xcore.xside_n.plate_b))
+let cap_p_max = max(max(vecmax(cap_p1), vecmax(cap_p2)), vecmax(cap_p3))
+let cap_n_max = max(max(vecmax(cap_n1), vecmax(cap_n2)), vecmax(cap_n3))
+let cap_max_v = max(max(cap_p_max, cap_n_max), vcas_max_v)
+
+* Vmid current over the last drive period
+meas tran vmid_charge integ i(Vmid_source) from=$&t_rise_p to=$&t_stop_n
+let vmid_ua = -1e6*vmid_charge/(t_stop_n - t_rise_p)
+meas tran vmid_min_v min v(vmid) from=$&t_first to=$&t_stop_n
+
+print voh_p_v voh_n_v node_min_v cascode_margin_v vcas_max_v vmid_ua vmid_min_v
+print plate_min_v cap_max_v t_over_tau tau_p_us tau_n_us t63_p_us t63_n_us
+.endc
 .end

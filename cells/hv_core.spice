@@ -20,27 +20,32 @@ Xisolate  vss   cathode sky130_fd_pr__diode_pw2nd_11v0 area=39 perim=0 rs_int=0
 .ends hv_core_diode
 
 * ----------------------------------------------------------------------------
-* Level shifter and plate buffer, one per phase line
+* Level shifter and Vmid buffer, one per phase or feed line
 * ----------------------------------------------------------------------------
-.subckt hv_core_shifter vdd vss vmid in plate
+* The output follows the input, so a line held low by the clock driver holds
+* its plate or feed line at 0 V.
+.subckt hv_core_shifter vdd vss vmid in out
 
 * input inverter on vdd
 Xinp   inb in vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinn   inb in vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cross-coupled stage on vmid
-Xpull  set   in  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1.2  as=1.2  pd=5.2 ps=5.2
-Xpullb level inb vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1.2  as=1.2  pd=5.2 ps=5.2
-Xload  set   level vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1   ad=0.3  as=0.3  pd=2.2 ps=2.2
-Xloadb level set   vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1   ad=0.3  as=0.3  pd=2.2 ps=2.2
-* pull-downs at VDD of 1.62 V overcome loads at Vgs of Vmid by about 10 to 1
+Xpull  set   in    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
+Xpullb level inb   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
+Xload  set   level vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1   ad=0.3 as=0.3 pd=2.2 ps=2.2
+Xloadb level set   vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1   ad=0.3 as=0.3 pd=2.2 ps=2.2
+* Pull-down to load is about 6 to 1 at ss and -40 C with VDD at 1.62 V and
+* Vmid at 3.3 V (0.22 mA against 37 uA, both at 1.65 V drain-source, from a
+* DC operating point). The ratio was about 3 to 1 with W = 2 um.
 
-* plate buffer on vmid
-Xbp1   drive level vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=1.2  as=1.2  pd=5.2  ps=5.2
-Xbn1   drive level vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.6  as=0.6  pd=3.2  ps=3.2
-Xbp2   plate drive vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=9.6  as=9.6  pd=33.2 ps=33.2
-Xbn2   plate drive vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=8  l=0.5 ad=4.8  as=4.8  pd=17.2 ps=17.2
-* about 1 mA into the 4 pF plate, edges near 15 ns
+* buffer on vmid
+Xbp1   drive level vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.6 as=0.6 pd=3.2  ps=3.2
+Xbn1   drive level vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2  ps=2.2
+Xbp2   out   drive vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
+Xbn2   out   drive vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5 ad=2.4 as=2.4 pd=9.2  ps=9.2
+* 10 to 12 ns edges into a grounded 4 pF, and about 0.5 uA from Vmid at
+* 2 MHz beyond the plate charge, against 0.75 uA with a W = 16 um stage
 
 * wire load
 Cwire_inb   inb   vss 2f
@@ -50,13 +55,14 @@ Cwire_drive drive vss 5f
 .ends hv_core_shifter
 
 * ----------------------------------------------------------------------------
-* One side: two shifters, two-stage high pump, reset stack
+* One side: three shifters, two-stage high pump, reset stacks
 * ----------------------------------------------------------------------------
-.subckt hv_core_side vdd vss vmid phase_a phase_b reset vcas out
+.subckt hv_core_side vdd vss vmid phase_a phase_b feed reset vcas out
 
-* plate drivers
-Xshift_a vdd vss vmid phase_a plate_a hv_core_shifter
-Xshift_b vdd vss vmid phase_b plate_b hv_core_shifter
+* plate and feed drivers
+Xshift_a    vdd vss vmid phase_a plate_a hv_core_shifter
+Xshift_b    vdd vss vmid phase_b plate_b hv_core_shifter
+Xshift_feed vdd vss vmid feed    feed_line hv_core_shifter
 
 * pump capacitors
 Xcap1  node1  plate_a sky130_fd_pr__cap_mim_m3_1 w=45 l=45
@@ -65,48 +71,68 @@ Xcap2b middle plate_b sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * 4 pF each stage, the top one as two 8 pF in series for its 8 V
 
 * diode chain
-Xdin   plate_b node1 vss hv_core_diode
-Xd12   node1   node2 vss hv_core_diode
-Xdout  node2   out   vss hv_core_diode
+Xdin   feed_line node1 vss hv_core_diode
+Xd12   node1     node2 vss hv_core_diode
+Xdout  node2     out   vss hv_core_diode
+* The input diode hangs on the feed line, which stays at Vmid for the whole
+* run, so node 1 is clamped at Vmid less one drop even on the first cycles
+* after a restart, when node 1 empties itself into node 2 and the output.
 
 * vcas charge path from node 1
 Xdc1   node1   charge1 vss hv_core_diode
 Xdc2   charge1 charge2 vss hv_core_diode
 Xdc3   charge2 vcas    vss hv_core_diode
-* the chain stops near 2 Vmid less four drops, so node 1 is barely loaded
+* node 1 peaks near Vmid (1 + alpha) less one drop, three more drops put
+* vcas at the clamp or just below it, so node 1 is barely loaded
 
-* reset stack
-Xcascode out  vcas  lower vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-Xswitch  lower reset vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* 0.27 us fall of about 15 pF at ss_cold with the 1.62 V gate drive unshifted
+* output reset stack
+Xcascode out   vcas  lower vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+Xswitch  lower reset vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* 0.2 us fall of about 15 pF at ss_cold with the 1.62 V gate drive unshifted
+
+* series pair reset stacks
+Xtop_cascode node2      vcas  node2_low  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
+Xtop_switch  node2_low  reset vss        vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
+Xmid_cascode middle     vcas  middle_low vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
+Xmid_switch  middle_low reset vss        vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   ad=0.25 as=0.25 pd=2.04 ps=2.04
+* The 8 um middle switch passes 1.3 to 4.4 uA over the corners, so node 2
+* falls first and the upper capacitor never carries node 2 alone. A middle
+* node 1 V off its split settles in an estimated 12 us at ss_cold.
+* The node 2 switch holds node 2 at ground meanwhile. Without it, a middle
+* node left above its split drags node 2 and node 1 below ground through the
+* upper capacitor, by about 0.7 V for each volt of offset.
 
 * wire load
-Cwire_plate_a plate_a vss 20f
-Cwire_plate_b plate_b vss 20f
-Cwire_node1   node1   vss 10f
-Cwire_node2   node2   vss 10f
-Cwire_middle  middle  vss 2f
-Cwire_charge1 charge1 vss 2f
-Cwire_charge2 charge2 vss 2f
-Cwire_lower   lower   vss 2f
-Cwire_out     out     vss 50f
+Cwire_plate_a    plate_a    vss 20f
+Cwire_plate_b    plate_b    vss 20f
+Cwire_feed_line  feed_line  vss 10f
+Cwire_node1      node1      vss 10f
+Cwire_node2      node2      vss 10f
+Cwire_middle     middle     vss 5f
+Cwire_middle_low middle_low vss 1f
+Cwire_node2_low  node2_low  vss 1f
+Cwire_charge1    charge1    vss 2f
+Cwire_charge2    charge2    vss 2f
+Cwire_lower      lower      vss 2f
+Cwire_out        out        vss 50f
 .ends hv_core_side
 
 * ============================================================================
 * hv_core
 * ============================================================================
-.subckt hv_core vdd vss vmid phase_a_p phase_b_p phase_a_n phase_b_n reset_p reset_n outp outn
+.subckt hv_core vdd vss vmid phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n
++ reset_p reset_n outp outn
 
 * sides
-Xside_p vdd vss vmid phase_a_p phase_b_p reset_p vcas outp hv_core_side
-Xside_n vdd vss vmid phase_a_n phase_b_n reset_n vcas outn hv_core_side
+Xside_p vdd vss vmid phase_a_p phase_b_p feed_p reset_p vcas outp hv_core_side
+Xside_n vdd vss vmid phase_a_n phase_b_n feed_n reset_n vcas outn hv_core_side
 
 * vcas hold
 Xhold   vcas vss  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 Xfloor  vdd  vcas vss hv_core_diode
 Xclamp  vmid vmid vcas vcas sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * 2 pF keeps the cascode gate-drain coupling of an output edge below 20 mV
-* clamp at Vmid plus one PMOS threshold, 4.3 to 4.5 V over the corners
+* clamp at Vmid plus one PMOS threshold
 
 * wire load
 Cwire_vcas vcas vss 50f
