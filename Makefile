@@ -8,7 +8,7 @@ KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 SEQ      := build/sequencer
 BENCHES  := drive modes reset idle hiz startup refloop midloop midpump clockdrv hvcore
 
-.PHONY: all sequencer unit test signoff $(BENCHES) clean
+.PHONY: all sequencer unit test signoff $(BENCHES) logic-bench logic-reset clean
 
 all: sequencer
 
@@ -26,6 +26,28 @@ $(SEQ)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.ys $(SEQ)/cells.lib
 
 $(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) --output $@
+
+# ----------------------------------------------------------------------------
+# Sequencer testbench and reset test in Icarus
+# ----------------------------------------------------------------------------
+# Each signoff run builds in its own folder, so runs side by side share no file.
+LOGIC    ?= $(or $(SIGNOFF_DIR),build/logic)
+CELL_V   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ICARUS   := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+# The gate netlist is renamed so that one simulation holds it beside the RTL.
+$(LOGIC)/sequencer_gates.v: $(SEQ)/sequencer.v
+	mkdir -p $(LOGIC)
+	sed 's/^module sequencer(/module sequencer_gates(/' $< > $@
+
+$(LOGIC)/%.vvp: benches/logic/%.sv benches/logic/sequencer_model.sv rtl/sequencer.sv $(LOGIC)/sequencer_gates.v
+	$(ICARUS) -s $* -o $@ $^ $(CELL_V)/primitives.v $(CELL_V)/sky130_fd_sc_hd.v
+
+logic-bench: $(LOGIC)/logic_bench.vvp
+	vvp -n $<
+
+logic-reset: $(LOGIC)/logic_reset.vvp
+	vvp -n $<
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

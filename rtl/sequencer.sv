@@ -18,55 +18,72 @@ module sequencer (
     output logic ready
 );
 
+    (* keep *) logic enable;
     logic       gated_clock;
     logic       power_down_meta, power_down_sync;
     logic       hiz_meta, hiz_sync;
-    logic [3:0] quiet;
-    logic       change, settled, off, active, driving;
+    logic [2:0] count;
+    logic       change, done, released, awake, driving;
+
+    // Analog enables
+    assign clock_enable     = ~power_down;
+    assign reference_enable = ~power_down;
+    assign precharge        = power_down;
 
     // Clock gate
-    // The gate opens as soon as power_down falls, and closes only once the
-    // power-down entry has run its output reset, so it needs no latch.
-    assign clock_enable = ~off | ~power_down;
-    assign gated_clock  = clk & clock_enable;
+    // The enable is asynchronous, so the gate can pass a runt pulse. It can
+    // only reach the synchronisers, flip-flops held in reset or with D equal
+    // to Q, and the count as it leaves its clear, which the synchroniser
+    // change that opened the gate restarts before done is read.
+    assign enable      = ~power_down | (hiz ^ released);
+    assign gated_clock = clk & enable;
 
-    // Synchronisers
-    // The first stage is set while power_down is high, so an entry is seen at once
-    // and a release passes through two stages.
+    // power_down synchroniser
     always_ff @(posedge gated_clock or posedge power_down)
-        if (power_down) power_down_meta <= 1'b1;
-        else            power_down_meta <= 1'b0;
+        if (power_down) begin
+            power_down_meta <= 1'b1;
+            power_down_sync <= 1'b1;
+        end else begin
+            power_down_meta <= power_down;
+            power_down_sync <= power_down_meta;
+        end
 
-    always_ff @(posedge gated_clock) begin
-        power_down_sync <= power_down_meta;
-        hiz_meta        <= hiz;
-        hiz_sync        <= hiz_meta;
-    end
+    // hiz synchroniser
+    always_ff @(posedge gated_clock or negedge hiz)
+        if (!hiz) begin
+            hiz_meta <= 1'b0;
+            hiz_sync <= 1'b0;
+        end else begin
+            hiz_meta <= hiz;
+            hiz_sync <= hiz_meta;
+        end
 
-    // Output reset timer
-    // Any mode change empties the chain; the mode is settled once ones fill it.
-    // The chain fills from any start, so no reset input is needed.
-    assign change  = (power_down_meta ^ power_down_sync) | (hiz_meta ^ hiz_sync);
-    assign settled = quiet[3];
+    // Settling count
+    // Cleared while the clock gate is closed, so it is defined during the
+    // supply ramp with hiz low, with or without clk.
+    assign change = (power_down_meta ^ power_down_sync) | (hiz_meta ^ hiz_sync);
+    assign done   = &count;
 
-    always_ff @(posedge gated_clock)
-        quiet <= change ? 4'b0000 : {quiet[2:0], 1'b1};
+    always_ff @(posedge gated_clock or negedge enable)
+        if (!enable)     count <= 3'd0;
+        else if (change) count <= 3'd0;
+        else if (!done)  count <= count + 3'd1;
 
-    // Mode
-    assign off     = power_down_sync & settled;
-    assign active  = ~power_down_sync & settled & ~power_down;
-    assign driving = active & ~hiz_sync;
-
-    assign reference_enable = ~off;
-    assign precharge        = off;
-    assign ready            = active;
+    // Release flag
+    // power_down never touches it, so an output released by a completed
+    // high-impedance entry stays released across power_down edges.
+    always_ff @(posedge gated_clock or negedge hiz)
+        if (!hiz)                 released <= 1'b0;
+        else if (done & hiz_sync) released <= 1'b1;
 
     // Drive steering
-    // In settled power-down the outputs follow hiz directly, because the clock is
-    // stopped and the entry has already reset them.
+    assign awake   = ~power_down & ~power_down_sync & done;
+    assign driving = awake & ~hiz_sync;
+
+    assign ready   = awake;
     assign run_p   = driving & drive;
     assign run_n   = driving & ~drive;
-    assign reset_p = off ? ~hiz : ~(active & (hiz_sync | drive));
-    assign reset_n = off ? ~hiz : ~(active & (hiz_sync | ~drive));
+    assign reset_p = ~released & ~run_p;
+    assign reset_n = ~released & ~run_n;
 
 endmodule
