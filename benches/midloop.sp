@@ -1,8 +1,7 @@
-midloop: Vmid loop response to a load step
+midloop: Vmid regulation, wake-up lift and load step
 * ============================================================================
-* midloop.sp  -  Vmid regulation and load-step overshoot
+* midloop.sp  -  reference, regulator, clock driver and mid pump together
 * ============================================================================
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/reference.spice
 .include ../cells/mid_regulator.spice
 .include ../cells/clock_driver.spice
@@ -11,97 +10,94 @@ midloop: Vmid loop response to a load step
 * ----------------------------------------------------------------------------
 * Supply
 * ----------------------------------------------------------------------------
-vsupply supply 0 pwl(0 0 2u {vdd})
+vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vground vss 0 0
+vbench  bench_in 0 {vdd}
+rbench  bench_in vbench 1
 
 * ----------------------------------------------------------------------------
 * Inputs through kit buffers
 * ----------------------------------------------------------------------------
+* Power-down until 2 us, awake from 2 to 40 us, down again for 1 us and awake
+* to the end, so the second wake-up lifts vmid from VDD at full strength.
 vclock     clock_in     0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
-venable    enable_in    0 pwl(0 0 3u 0 3.001u {vdd})
-vprecharge precharge_in 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)
-xclock_buffer     clock_in     vss vss vdd vdd clk       sky130_fd_sc_hd__buf_4
-xenable_buffer    enable_in    vss vss vdd vdd enable    sky130_fd_sc_hd__buf_1
-xprecharge_buffer precharge_in vss vss vdd vdd precharge sky130_fd_sc_hd__buf_1
-xlow_buffer       vss          vss vss vdd vdd held_low  sky130_fd_sc_hd__buf_1
+venable    enable_in    0 pwl(0 0 2u 0 2.001u {vdd} 40u {vdd} 40.001u 0 41u 0 41.001u {vdd})
+vprecharge precharge_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 40u 0 40.001u {vdd} 41u {vdd} 41.001u 0)
+xclock_buffer     clock_in     vss vss vbench vbench clk       sky130_fd_sc_hd__buf_4
+xenable_buffer    enable_in    vss vss vbench vbench enable    sky130_fd_sc_hd__buf_1
+xprecharge_buffer precharge_in vss vss vbench vbench precharge sky130_fd_sc_hd__buf_1
+xlow_buffer       vss          vss vss vbench vbench held_low  sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Chain under test
 * ----------------------------------------------------------------------------
-* Zero-volt sources split the regulator and reference supply from the vdrive
-* current that the plate drivers draw.
-vsense_supply vdd    vdd_regulator 0
-vsense_drive  vdrive vdrive_load   0
+* A zero-volt source splits the reference and regulator supply from the rest.
+vsense_regulator vdd vdd_regulator 0
 xreference vdd_regulator vss enable vref bias reference
-xregulator vdd_regulator vss clk enable vref bias vmid vdrive vmid_high mid_regulator
-xdriver    vdd vss vdrive_load clk enable vmid_high held_low held_low phi1 phi2
-+ phase_a_p phase_b_p phase_a_n phase_b_n clock_driver
+xregulator vdd_regulator vss clk enable vref bias vmid skip mid_regulator
+xdriver    vdd vss clk enable skip held_low held_low phi1 phi2
++ phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
 xpump      vdd vss phi1 phi2 precharge vmid mid_pump
 
 * ----------------------------------------------------------------------------
-* Load step
+* Load
 * ----------------------------------------------------------------------------
-* A standing 5 uA stands for the high-voltage core between edges. It starts
-* when the precharge switch opens, so wake-up is timed under load.
-iload vmid vss pwl(0 0 4u 0 4.5u 5u 60u 5u 60.1u 35u)
-
-* ----------------------------------------------------------------------------
-* Ripple filter for the measurement
-* ----------------------------------------------------------------------------
-* Two 0.3 us sections take the 2 MHz pump ripple down to a few mV, so the
-* overshoot is read from the loop and not from one clock cycle.
-ebuffer  sense  0 vmid 0 1
-rfilter1 sense  mid1 1k
-cfilter1 mid1   0 300p
-rfilter2 mid1   smooth 1k
-cfilter2 smooth 0 300p
+* 5 uA stands for the high-voltage core between edges; the 30 uA step comes
+* at 22 us.
+iload vmid vss pwl(0 0 2u 0 2.5u 5u 22u 5u 22.1u 35u)
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* overshoot_pct is the rebound of the filtered Vmid above its final value after
-* the 30 uA step, in percent of the dip below that final value. vmid_settle_us
-* runs from enable to the last time the filtered Vmid is more than 1 % away
-* from its level at 55 to 60 us. regulator_ua is the supply current of the
-* reference and regulator less the vdrive current.
+* overshoot_pct is the rebound of vmid above its final level after the step,
+* in percent of the dip below that level, both read from vmid averaged over a
+* sliding 4 us window so that the skipping ripple is not taken as rebound.
 .control
-tran 5n 100u
-meas tran vmid_v avg v(vmid) from=55u to=60u
-meas tran vdrive_v avg v(vdrive) from=55u to=60u
-meas tran vmid_loaded_v avg v(vmid) from=95u to=100u
-meas tran vmid_wake_max_v max v(vmid) from=3u to=60u
-meas tran supply_ua_raw avg i(vsense_supply) from=55u to=60u
-meas tran drive_ua_raw avg i(vsense_drive) from=55u to=60u
-meas tran vmid_level_v avg v(smooth) from=55u to=60u
-meas tran vmid_final_v avg v(smooth) from=95u to=100u
-meas tran vmid_dip_v min v(smooth) from=60u to=100u
-meas tran t_dip min_at v(smooth) from=60u to=100u
-meas tran vmid_rebound_v max v(smooth) from=$&t_dip to=100u
-let late = (abs(v(smooth) - vmid_level_v) gt 0.01*vmid_level_v) * (time lt 60u) * time
-let vmid_settle_us = 1e6*(vecmax(late) - 3u)
-let regulator_ua = 1e6*(supply_ua_raw - drive_ua_raw)
-let dip = vmid_final_v - vmid_dip_v
-let rebound = vmid_rebound_v - vmid_final_v
+save v(vmid) i(vsupply) i(vsense_regulator) v(vref)
+tran 50n 54u
+rusage all
+
+meas tran vmid_v        avg v(vmid) from=14u to=22u
+meas tran vmid_max_v    max v(vmid) from=2u  to=54u
+meas tran vmid_light_hi max v(vmid) from=14u to=22u
+meas tran vmid_light_lo min v(vmid) from=14u to=22u
+meas tran vmid_heavy_hi max v(vmid) from=32u to=40u
+meas tran vmid_heavy_lo min v(vmid) from=32u to=40u
+meas tran t_wake        when v(vmid)=2.9 rise=1 from=2u
+meas tran t_lift        when v(vmid)=2.9 rise=1 from=41u
+meas tran supply_a      avg i(vsupply)          from=32u to=40u
+meas tran regulator_a   avg i(vsense_regulator) from=32u to=40u
+meas tran vref_v        avg v(vref)             from=14u to=22u
+let light = vmid_light_hi - vmid_light_lo
+let heavy = vmid_heavy_hi - vmid_heavy_lo
+let vmid_ripple_v = (light + heavy + abs(light - heavy))/2
+let wake_us = 1e6*(t_wake - 2u)
+let lift_us = 1e6*(t_lift - 41u)
+let supply_ua = -1e6*supply_a
+let regulator_ua = 1e6*regulator_a
+print vmid_v vmid_max_v vmid_ripple_v
+print wake_us lift_us supply_ua regulator_ua
+
+* Sliding 4 us mean on the 50 ns grid. Sample k of the mean covers grid
+* samples k+1 to k+80 and ends at (k + 80) x 50 ns, so 22 us is k = 360,
+* 32 us is k = 560 and 40 us is k = 720.
+linearize v(vmid)
+let count = length(v(vmid))
+let running = avg(v(vmid))
+let index = vector(count)
+let total = running*(index + 1)
+let window = (total[80,1080] - total[0,1000])/80
+let after_step = window[360,719]
+let final_v = mean(window[560,719])
+let dip_low = vecmin(after_step)
+let at_dip = after_step eq dip_low
+let past_dip = avg(at_dip) gt 0
+let rebound_high = vecmax(after_step*past_dip + (1 - past_dip)*dip_low)
+let dip = final_v - dip_low
+let rebound = rebound_high - final_v
 let overshoot_pct = 100*(rebound + abs(rebound))/2/dip
-meas tran dbg_vref_a avg v(vref) from=55u to=60u
-meas tran dbg_vref_b avg v(vref) from=95u to=100u
-meas tran dbg_target_a avg v(xregulator.target) from=55u to=60u
-meas tran dbg_target_b avg v(xregulator.target) from=95u to=100u
-meas tran dbg_fb_a avg v(xregulator.fb) from=55u to=60u
-meas tran dbg_fb_b avg v(xregulator.fb) from=95u to=100u
-meas tran dbg_miller_a avg v(xregulator.miller) from=55u to=60u
-meas tran dbg_miller_b avg v(xregulator.miller) from=95u to=100u
-meas tran dbg_amp_out_a avg v(xregulator.amp_out) from=55u to=60u
-meas tran dbg_amp_out_b avg v(xregulator.amp_out) from=95u to=100u
-meas tran dbg_amp_d_a avg v(xregulator.amp_d) from=55u to=60u
-meas tran dbg_amp_d_b avg v(xregulator.amp_d) from=95u to=100u
-meas tran dbg_pass_g_a avg v(xregulator.pass_g) from=55u to=60u
-meas tran dbg_pass_g_b avg v(xregulator.pass_g) from=95u to=100u
-meas tran dbg_tail_a avg v(xregulator.amp_tail) from=55u to=60u
-meas tran dbg_tail_b avg v(xregulator.amp_tail) from=95u to=100u
-print vmid_settle_us
-print regulator_ua
+print final_v dip rebound
 print overshoot_pct
 .endc
 .end

@@ -25,11 +25,11 @@ cw3   slow2  vss 2f
 .ends clock_driver_delay
 
 * ----------------------------------------------------------------------------
-* Plate driver on vdrive, one per 100 pF stage capacitor
+* Plate driver on the gated rail, one per 100 pF stage capacitor
 * ----------------------------------------------------------------------------
-* The input swings to vdd while the rail may sit anywhere from 0 to vdd. A high
-* input only turns the first PMOS harder off, so no static current flows.
-.subckt clock_driver_plate a y vdrive vss
+* Every node is held low while the rail is off, so no gate behind the header
+* floats in power-down.
+.subckt clock_driver_plate a y vdrive vss hold
 xn1   s1 a  vss    vss    sky130_fd_pr__nfet_01v8     w=1   l=0.15        ad=0.29 as=0.29 pd=2.58  ps=2.58
 xp1   s1 a  vdrive vdrive sky130_fd_pr__pfet_01v8     w=2   l=0.15        ad=0.58 as=0.58 pd=4.58  ps=4.58
 xn2   s2 s1 vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=0.15        ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -38,20 +38,116 @@ xn3   s3 s2 vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=0.15 m=4    ad=1.1
 xp3   s3 s2 vdrive vdrive sky130_fd_pr__pfet_01v8     w=5   l=0.15 m=8    ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn4   y  s3 vss    vss    sky130_fd_pr__nfet_01v8     w=6   l=0.15 m=10   ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp4   y  s3 vdrive vdrive sky130_fd_pr__pfet_01v8     w=8   l=0.15 m=18   ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 60/144 um last stage gives 14 ns rise and 8 ns fall into 100 pF at 1.3 V,
-* under 1 ns on the pump itself; taper of 3 to 4, crowbar below 0.1 % of charge
+* 60/144 um last stage, under 15 ns edges into 100 pF; taper of 3 to 4
+
+* hold-low
+xh1   s1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh2   s2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh3   s3 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh4   y  hold vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load
-cw1   s1 vss 2f
+cw1   s1 vss 20f
 cw2   s2 vss 5f
 cw3   s3 vss 20f
 .ends clock_driver_plate
 
 * ----------------------------------------------------------------------------
+* Flip-flops with asynchronous reset and set
+* ----------------------------------------------------------------------------
+* The kit's flip-flops carry no junction areas, so their storage nodes hold
+* less charge than the simulator's charge tolerance, and a long time step can
+* land a latch in its other state. Each storage node here carries 20 fF, which
+* keeps its charge above that tolerance.
+.subckt clock_driver_flop_reset clk d rb q vdd vss
+* clock and control inverters
+xclk_n  clkb   clk    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclk_p  clkb   clk    vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xctl_n  ctl_i  rb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xctl_p  ctl_i  rb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* master, open while clk is low
+xtg1_n  m1     clkb   d     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg1_p  m1     clk    d     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2_n1  m2     m1     m2_s  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2_n2  m2_s   rb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2_p1  m2     m1     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2_p2  m2     rb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmf_n   mf     m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf_p   mf     m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtg2_n  m1     clk    mf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg2_p  m1     clkb   mf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* slave, open while clk is high
+xtg3_n  s1     clk    m2    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg3_p  s1     clkb   m2    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_n1   q      s1     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq_n2   q      ctl_i  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq_p1   q      s1     q_s   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_p2   q_s    ctl_i  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsf_n   sf     q      vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsf_p   sf     q      vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtg4_n  s1     clkb   sf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg4_p  s1     clk    sf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wire load
+cw1  clkb   vss 2f
+cw2  ctl_i  vss 20f
+cw3  m1     vss 20f
+cw4  m2     vss 20f
+cw5  mf     vss 20f
+cw6  s1     vss 20f
+cw7  sf     vss 20f
+cw8  q      vss 20f
+.ends clock_driver_flop_reset
+
+.subckt clock_driver_flop_set clk d sb q vdd vss
+* clock and control inverters
+xclk_n  clkb   clk    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclk_p  clkb   clk    vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xctl_n  ctl_i  sb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xctl_p  ctl_i  sb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* master, open while clk is low
+xtg1_n  m1     clkb   d     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg1_p  m1     clk    d     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2_n1  m2     m1     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2_n2  m2     ctl_i  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2_p1  m2     m1     m2_s  vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2_p2  m2_s   ctl_i  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmf_n   mf     m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf_p   mf     m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtg2_n  m1     clk    mf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg2_p  m1     clkb   mf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* slave, open while clk is high
+xtg3_n  s1     clk    m2    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg3_p  s1     clkb   m2    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_n1   q      s1     q_s   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq_n2   q_s    sb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq_p1   q      s1     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_p2   q      sb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsf_n   sf     q      vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsf_p   sf     q      vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtg4_n  s1     clkb   sf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg4_p  s1     clk    sf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wire load
+cw1  clkb   vss 2f
+cw2  ctl_i  vss 20f
+cw3  m1     vss 20f
+cw4  m2     vss 20f
+cw5  mf     vss 20f
+cw6  s1     vss 20f
+cw7  sf     vss 20f
+cw8  q      vss 20f
+.ends clock_driver_flop_set
+
+* ----------------------------------------------------------------------------
 * Clock driver
 * ----------------------------------------------------------------------------
-.subckt clock_driver vdd vss vdrive clk clock_enable vmid_high run_p run_n
-+ phi1 phi2 phase_a_p phase_b_p phase_a_n phase_b_n
+.subckt clock_driver vdd vss clk clock_enable skip run_p run_n phi1 phi2
++ phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n
 
 * clock gate
 xgate     clk clock_enable            vss vss vdd vdd clk_gated   sky130_fd_sc_hd__and2_1
@@ -69,28 +165,42 @@ xbuf1     ck1_b                       vss vss vdd vdd ck1         sky130_fd_sc_h
 xbuf2     ck2_b                       vss vss vdd vdd ck2         sky130_fd_sc_hd__inv_2
 xdelay1   ck1 delayed1 vdd vss clock_driver_delay
 xdelay2   ck2 delayed2 vdd vss clock_driver_delay
-* 18 ns gap at ff_cold, 62 ns at ss_cold
 
-* mid-pump stop
-xstop1    ck1_b vmid_high             vss vss vdd vdd drive1      sky130_fd_sc_hd__nor2_1
-xstop2    ck2_b vmid_high             vss vss vdd vdd drive2      sky130_fd_sc_hd__nor2_1
+* cycle skip
+* skip is taken when phase 2 falls, inside the gap before the next phase 1,
+* so a cycle is either run whole or dropped whole. The flip-flop is set in
+* power-down, so the first cycle after wake-up waits for the regulator.
+xskip     ck2_b skip clock_enable skipping vdd vss clock_driver_flop_set
+xstop1    ck1_b skipping              vss vss vdd vdd drive1      sky130_fd_sc_hd__nor2_1
+xstop2    ck2_b skipping              vss vss vdd vdd drive2      sky130_fd_sc_hd__nor2_1
+
+* gated rail
+* 200 um hvt header: the rail droops by at most 0.2 V at a plate edge, and
+* the header leaks about 1 nA at ff_hot
+xheader   vdrive enable_b vdd vdd     sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdecap    vss vdrive vss vss          sky130_fd_pr__nfet_01v8     w=10 l=10   m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrain    vdrive enable_b vss vss     sky130_fd_pr__nfet_01v8     w=1  l=0.15      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * plate drivers, phi1 carries stages 1 and 3
-xplate1a  drive1 phi1 vdrive vss clock_driver_plate
-xplate1b  drive1 phi1 vdrive vss clock_driver_plate
-xplate2   drive2 phi2 vdrive vss clock_driver_plate
+xplate1a  drive1 phi1 vdrive vss enable_b clock_driver_plate
+xplate1b  drive1 phi1 vdrive vss enable_b clock_driver_plate
+xplate2   drive2 phi2 vdrive vss enable_b clock_driver_plate
 
-* run capture on phase b
-* Run is taken at the rising edge of the ungated phase b, so a restart always
-* opens with a whole phase b pulse. The reset clears a side at once.
-xrun_p    ck2 vdd run_p               vss vss vdd vdd running_p   sky130_fd_sc_hd__dfrtp_1
-xrun_n    ck2 vdd run_n               vss vss vdd vdd running_n   sky130_fd_sc_hd__dfrtp_1
+* run capture
+* Run is taken when phase 1 falls, so a restart raises the feed line first and
+* then opens with a whole phase b. Run low clears a side at once.
+xallow_p  run_p clock_enable          vss vss vdd vdd allow_p     sky130_fd_sc_hd__and2_1
+xallow_n  run_n clock_enable          vss vss vdd vdd allow_n     sky130_fd_sc_hd__and2_1
+xrun_p    ck1_b vdd allow_p running_p vdd vss clock_driver_flop_reset
+xrun_n    ck1_b vdd allow_n running_n vdd vss clock_driver_flop_reset
 
-* phase lines
+* phase and feed lines
 xphase_ap ck1 running_p               vss vss vdd vdd phase_a_p   sky130_fd_sc_hd__and2_1
 xphase_bp ck2 running_p               vss vss vdd vdd phase_b_p   sky130_fd_sc_hd__and2_1
 xphase_an ck1 running_n               vss vss vdd vdd phase_a_n   sky130_fd_sc_hd__and2_1
 xphase_bn ck2 running_n               vss vss vdd vdd phase_b_n   sky130_fd_sc_hd__and2_1
+xfeed_p   running_p                   vss vss vdd vdd feed_p      sky130_fd_sc_hd__buf_1
+xfeed_n   running_n                   vss vss vdd vdd feed_n      sky130_fd_sc_hd__buf_1
 
 * wire load
 cw_clk    clk_gated vss 5f
@@ -98,6 +208,7 @@ cw_ck1    ck1       vss 20f
 cw_ck2    ck2       vss 20f
 cw_drive1 drive1    vss 10f
 cw_drive2 drive2    vss 5f
+cw_vdrive vdrive    vss 100f
 cw_phi1   phi1      vss 50f
 cw_phi2   phi2      vss 50f
 .ends clock_driver

@@ -101,28 +101,39 @@ xinvn enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* The weak pull-up charges kick while the core is off, and kick pulls bias
-* down until vref crosses about 0.5 V.
-xsp kick enable_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 30 nA at tt
-xss kick vref     vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsk bias kick     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The core is judged by its current, mirrored from bias onto sense. While that
+* current is below a quarter of the weak pull-up's, kick stays high and pulls
+* bias down. vref plays no part, so a charge left on it cannot pass for a
+* started core.
+xsense  sense  bias     vdd    vdd sky130_fd_pr__pfet_01v8     w=1 l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdiode sense  sense    vss    vss sky130_fd_pr__nfet_01v8     w=1 l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss     kick   sense    vss    vss sky130_fd_pr__nfet_01v8     w=4 l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.2 uA sensed, up to 0.8 uA on kick
+
+xsp1    kick   enable_b pull_1 vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2    pull_1 enable_b pull_2 vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp3    pull_2 enable_b pull_3 vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp4    pull_3 enable_b vdd    vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four in series, about 0.1 uA at ss_cold and 0.35 uA at ff_hot
+
+xsk     bias   kick     vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a few uA of kick, small enough not to overdrive the core
 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
-xoffp bias enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffk kick enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vref is discharged in power-down, because the start-up detects a started
-* core by vref alone, and a charge left on it after a short enable or the
-* supply ramp kept the core in its zero-current state at ss_cold.
-xoffv vref enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffp bias  enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffk kick  enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffs sense enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vref is held at 0 V in power-down, which the regulator reads as a reference
+* that is down.
+xoffv vref  enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 cw1 enable_b vss 2f
 cw2 kick     vss 2f
+cw3 sense    vss 2f
 
 .ends reference_control
