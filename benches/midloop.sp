@@ -19,11 +19,11 @@ rbench  bench_in vbench 1
 * ----------------------------------------------------------------------------
 * Inputs through kit buffers
 * ----------------------------------------------------------------------------
-* Power-down until 2 us, awake from 2 to 40 us, down again for 1 us and awake
+* Power-down until 2 us, awake from 2 to 32 us, down again for 1 us and awake
 * to the end, so the second wake-up lifts vmid from VDD at full strength.
 vclock     clock_in     0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
-venable    enable_in    0 pwl(0 0 2u 0 2.001u {vdd} 40u {vdd} 40.001u 0 41u 0 41.001u {vdd})
-vprecharge precharge_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 40u 0 40.001u {vdd} 41u {vdd} 41.001u 0)
+venable    enable_in    0 pwl(0 0 2u 0 2.001u {vdd} 32u {vdd} 32.001u 0 33u 0 33.001u {vdd})
+vprecharge precharge_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 32u 0 32.001u {vdd} 33u {vdd} 33.001u 0)
 xclock_buffer     clock_in     vss vss vbench vbench clk       sky130_fd_sc_hd__buf_4
 xenable_buffer    enable_in    vss vss vbench vbench enable    sky130_fd_sc_hd__buf_1
 xprecharge_buffer precharge_in vss vss vbench vbench precharge sky130_fd_sc_hd__buf_1
@@ -44,8 +44,8 @@ xpump      vdd vss phi1 phi2 precharge vmid mid_pump
 * Load
 * ----------------------------------------------------------------------------
 * 5 uA stands for the high-voltage core between edges; the 30 uA step comes
-* at 22 us.
-iload vmid vss pwl(0 0 2u 0 2.5u 5u 22u 5u 22.1u 35u)
+* at 18 us.
+iload vmid vss pwl(0 0 2u 0 2.5u 5u 18u 5u 18.1u 35u)
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -55,41 +55,41 @@ iload vmid vss pwl(0 0 2u 0 2.5u 5u 22u 5u 22.1u 35u)
 * sliding 4 us window so that the skipping ripple is not taken as rebound.
 .control
 save v(vmid) i(vsupply) i(vsense_regulator) v(vref)
-tran 50n 54u
+tran 100n 43u
 rusage all
 
-meas tran vmid_v        avg v(vmid) from=14u to=22u
-meas tran vmid_max_v    max v(vmid) from=2u  to=54u
-meas tran vmid_light_hi max v(vmid) from=14u to=22u
-meas tran vmid_light_lo min v(vmid) from=14u to=22u
-meas tran vmid_heavy_hi max v(vmid) from=32u to=40u
-meas tran vmid_heavy_lo min v(vmid) from=32u to=40u
+meas tran vmid_v        avg v(vmid) from=12u to=18u
+meas tran vmid_max_v    max v(vmid) from=2u  to=43u
+meas tran vmid_light_hi max v(vmid) from=12u to=18u
+meas tran vmid_light_lo min v(vmid) from=12u to=18u
+meas tran vmid_heavy_hi max v(vmid) from=24u to=32u
+meas tran vmid_heavy_lo min v(vmid) from=24u to=32u
 meas tran t_wake        when v(vmid)=2.9 rise=1 from=2u
-meas tran t_lift        when v(vmid)=2.9 rise=1 from=41u
-meas tran supply_a      avg i(vsupply)          from=32u to=40u
-meas tran regulator_a   avg i(vsense_regulator) from=32u to=40u
-meas tran vref_v        avg v(vref)             from=14u to=22u
+meas tran t_lift        when v(vmid)=2.9 rise=1 from=33u
+meas tran supply_a      avg i(vsupply)          from=24u to=32u
+meas tran regulator_a   avg i(vsense_regulator) from=24u to=32u
+meas tran vref_v        avg v(vref)             from=12u to=18u
 let light = vmid_light_hi - vmid_light_lo
 let heavy = vmid_heavy_hi - vmid_heavy_lo
 let vmid_ripple_v = (light + heavy + abs(light - heavy))/2
 let wake_us = 1e6*(t_wake - 2u)
-let lift_us = 1e6*(t_lift - 41u)
+let lift_us = 1e6*(t_lift - 33u)
 let supply_ua = -1e6*supply_a
 let regulator_ua = 1e6*regulator_a
 print vmid_v vmid_max_v vmid_ripple_v
 print wake_us lift_us supply_ua regulator_ua
 
-* Sliding 4 us mean on the 50 ns grid. Sample k of the mean covers grid
-* samples k+1 to k+80 and ends at (k + 80) x 50 ns, so 22 us is k = 360,
-* 32 us is k = 560 and 40 us is k = 720.
+* Sliding 4 us mean on the 100 ns grid. Sample k of the mean covers grid
+* samples k+1 to k+40 and ends at (k + 40) x 100 ns, so 18 us is k = 140,
+* 24 us is k = 200 and 32 us is k = 280.
 linearize v(vmid)
 let count = length(v(vmid))
 let running = avg(v(vmid))
 let index = vector(count)
 let total = running*(index + 1)
-let window = (total[80,1080] - total[0,1000])/80
-let after_step = window[360,719]
-let final_v = mean(window[560,719])
+let window = (total[40,430] - total[0,390])/40
+let after_step = window[140,279]
+let final_v = mean(window[200,279])
 let dip_low = vecmin(after_step)
 let at_dip = after_step eq dip_low
 let past_dip = avg(at_dip) gt 0

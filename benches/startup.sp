@@ -25,12 +25,16 @@ rvmid vmid_in vmid 1
 * ----------------------------------------------------------------------------
 * Reference and the comparator on vref
 * ----------------------------------------------------------------------------
-xreference vdd vss enable vref bias reference
-xregulator vdd vss clk enable vref bias vmid skip mid_regulator
+* A zero-volt source reads the supply of the two blocks apart from the buffers.
+vsense vdd vdd_block 0
+xreference vdd_block vss enable vref bias reference
+xregulator vdd_block vss clk enable vref bias vmid skip mid_regulator
 
 * ----------------------------------------------------------------------------
-* Settling
+* Settling and power-down current
 * ----------------------------------------------------------------------------
+* off_na is the current of the reference and the regulator, divider included,
+* in power-down with clk running, and skip_off_v the lowest level of skip there.
 * Each probe starts above the upper band edge, so its last fall through that
 * edge exists even when vref never overshoots.
 bprobe1 probe1 0 v=v(vref) + (time < 20.05u ? 2 : 0)
@@ -53,7 +57,12 @@ meas tran t_high2 when v(probe2)=$&band_high2 cross=last from=41u to=60u
 let first_us = 1e6*((t_low1 + t_high1 + abs(t_low1 - t_high1))/2 - t_enable1)
 let restart_us = 1e6*((t_low2 + t_high2 + abs(t_low2 - t_high2))/2 - t_enable2)
 let settle_us = (first_us + restart_us + abs(first_us - restart_us))/2
+meas tran off_block_a avg i(vsense) from=15u to=19.5u
+meas tran off_vmid_a  avg i(vvmid)  from=15u to=19.5u
+meas tran skip_off_v  min v(skip)   from=15u to=19.5u
+let off_na = 1e9*(off_block_a - off_vmid_a)
 print first_us restart_us
+print off_na skip_off_v
 print settle_us
 rusage all
 .endc

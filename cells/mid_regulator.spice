@@ -71,7 +71,8 @@ xinvn enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * vmid at once when the switch closes.
 xswitch div_top enable_b vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* 38 units of 200 kOhm, 0.4 uA at 3.0 V; tap at 15/38 sets vmid to vref / 0.395
+* 40 units of 200 kOhm, 0.37 uA at 3.0 V. The tap at 16/40 puts the sampled
+* threshold near 2.96 V, so the mean of the skipping sawtooth sits near 3.0 V.
 xr1   div_top  div_1    vss sky130_fd_pr__res_high_po_0p35 l=200
 xr2   div_1    div_2    vss sky130_fd_pr__res_high_po_0p35 l=200
 xr3   div_2    div_3    vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -94,9 +95,9 @@ xr19  div_18   div_19   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr20  div_19   div_20   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr21  div_20   div_21   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr22  div_21   div_22   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr23  div_22   tap      vss sky130_fd_pr__res_high_po_0p35 l=200
-xr24  tap      div_24   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr25  div_24   div_25   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr23  div_22   div_23   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr24  div_23   tap      vss sky130_fd_pr__res_high_po_0p35 l=200
+xr25  tap      div_25   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr26  div_25   div_26   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr27  div_26   div_27   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr28  div_27   div_28   vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -109,12 +110,14 @@ xr34  div_33   div_34   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr35  div_34   div_35   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr36  div_35   div_36   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr37  div_36   div_37   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr38  div_37   vss      vss sky130_fd_pr__res_high_po_0p35 l=200
+xr38  div_37   div_38   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr39  div_38   div_39   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr40  div_39   vss      vss sky130_fd_pr__res_high_po_0p35 l=200
 
-* 15 and 23 units of 0.21 pF in the resistors' ratio, 8 pF against their own
-* 0.9 pF, so the tap follows a full-strength cycle within a few ns
-xctop    div_top tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=15
-xcbottom tap     vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23
+* 16 and 24 units of 0.21 pF in the resistors' ratio, 8.4 pF against their
+* own 0.9 pF, so the tap follows a full-strength cycle within a few ns
+xctop    div_top tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=16
+xcbottom tap     vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=24
 
 * ----------------------------------------------------------------------------
 * Bias branch
