@@ -13,8 +13,9 @@ skip pattern, 8 to 30 mV peak to peak, which a 4 us window does not remove.
 The figure therefore divides one part of that beat by another. The raw vmid
 and its 4 us mean show no ringing.
 
-Fix. None yet. A split into a fine and a coarse branch lowers the beat and
-the dip together, so it does not change the ratio. The figure needs a dip
+Fix. None yet. A split into a fine and a coarse branch (not built) would lower
+the beat and the dip together, so it would not change the ratio. The figure
+needs a dip
 that the loop can show, for example one referred to the level before the
 step, or a longer window. That changes the figure's definition in gaylift_pump
 architecture (section 6), and the row stays unmet until then.
