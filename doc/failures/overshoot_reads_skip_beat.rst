@@ -15,7 +15,6 @@ and its 4 us mean show no ringing.
 
 Fix. None yet. A split into a fine and a coarse branch (not built) would lower
 the beat and the dip together, so it would not change the ratio. The figure
-needs a dip
-that the loop can show, for example one referred to the level before the
-step, or a longer window. That changes the figure's definition in gaylift_pump
+needs a dip that the loop can show, for example one referred to the level
+before the step, or a longer window. That changes the figure's definition in gaylift_pump
 architecture (section 6), and the row stays unmet until then.
