@@ -24,8 +24,8 @@ $(SEQ)/cells.lib: $(KIT_LIB)
 $(SEQ)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.ys $(SEQ)/cells.lib
 	TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys -l $(SEQ)/synth.log
 
-$(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) --output $@
+$(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py cells/flip_flop.spice
+	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) --flip-flops ../../cells/flip_flop.spice --output $@
 
 # ----------------------------------------------------------------------------
 # Sequencer testbench and reset test in Icarus

@@ -43,13 +43,9 @@ bcosine  fcos     0      v=(v(outp)-v(outn))*cos(2*3.14159265358979*1e4*(time-60
 * Run
 * ----------------------------------------------------------------------------
 * The 50 ns step bound only stops the step from growing across quiet spans,
-* and the clock edges set the step elsewhere. chgtol is set below the charge
-* on the standard cells' internal nodes, whose netlists carry no junction
-* areas; at the default of 10 fC the step control ignored those nodes and a
-* flip-flop of the sequencer changed state between clock edges.
-.option chgtol=1e-16
+* and the edges set the step elsewhere.
 .save v(outp) v(outn) v(xdut.vmid) i(vsupply) v(fsin) v(fcos) v(xdut.xcore.vcas)
-+      v(ready) v(power_down) v(hiz) v(drive) v(xdut.skip)
++      v(ready) v(vlogic) v(power_down) v(hiz) v(drive) v(xdut.skip)
 +      v(xdut.reset_p) v(xdut.reset_n) v(xdut.run_p) v(xdut.run_n)
 +      v(xdut.precharge) v(xdut.clock_enable) v(xdut.vref) v(xdut.phi1) v(xdut.phi2)
 +      v(xdut.xcore.xside_p.node1) v(xdut.xcore.xside_p.node2)
@@ -138,7 +134,7 @@ let cascode_margin_v = 5 - max(vecmax(cascode_gap_p), vecmax(cascode_gap_n))
 * ----------------------------------------------------------------------------
 * power_down and hiz are steady after 10 us, so every fall of ready after
 * that is a false restart.
-let ready_high = v(ready) gt {vdd/2}
+let ready_high = v(ready) gt 0.5*v(vlogic)
 let points = length(ready_high)
 let ready_before = ready_high[0, points - 2]
 let ready_after = ready_high[1, points - 1]

@@ -31,7 +31,6 @@ rholdp   holdp    outp   1k
 rholdn   holdn    outn   1k
 
 .save v(outp) v(outn) i(vholdp) i(vholdn)
-.option chgtol=1e-16
 .tran 200n 80u uic
 
 .control

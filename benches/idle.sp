@@ -7,7 +7,7 @@ gaylift_pump idle bench
 * ----------------------------------------------------------------------------
 * Supplies, ramped with power_down high and hiz low
 * ----------------------------------------------------------------------------
-* The first macro sees clk until 1.0 ms and then a stopped clock. The second
+* The first macro sees clk and then, from 1.0 ms, a stopped clock. The second
 * has its own supply and never sees a clock edge.
 vsupply  supply   0      pwl(0 0 10u {vdd})
 rsupply  supply   vdd    1
@@ -18,7 +18,11 @@ vlogic   vlogic   0      pwl(0 0 10u {vdd})
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n 2000)
+* clk runs through the supply ramp and again from 0.79 to 1.0 ms, the window
+* that is averaged. It is stopped in between only to shorten the run, because
+* every flip-flop is held by power_down and the clock gate is closed.
+vclk     clk_run  0      pulse(0 {vdd} 0 2n 2n 248n 500n 40)
+vclk2    clk_src  clk_run pulse(0 {vdd} 0.79m 2n 2n 248n 500n 420)
 vpd      pd_src   0      pwl(0 0 10u {vdd})
 vlow     low_src  0      0
 
@@ -39,7 +43,7 @@ cloadn2  outn2    0      10p
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.option chgtol=1e-16
+
 .save v(vdd) v(xdut.vmid) i(vsupply) i(vsupply2) v(outp) v(outn) v(ready) v(xdut.reset_p)
 .tran 1u 1.2m uic
 

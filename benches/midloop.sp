@@ -51,8 +51,11 @@ iload vmid vss pwl(0 0 2u 0 2.5u 5u 18u 5u 18.1u 35u)
 * Figures
 * ----------------------------------------------------------------------------
 * overshoot_pct is the rebound of vmid above its final level after the step,
-* in percent of the dip below that level, both read from vmid averaged over a
-* sliding 4 us window so that the skipping ripple is not taken as rebound.
+* in percent of the dip from the level before the step, both read from vmid
+* averaged over a sliding 4 us window so that the skipping ripple is not taken
+* as rebound. The dip counts from the level before the step because skipping
+* settles within a cycle, so the mean falls straight to its loaded level and a
+* dip measured below that level is only the beat of the skip pattern.
 .control
 save v(vmid) i(vsupply) i(vsense_regulator) v(vref)
 tran 100n 43u
@@ -89,15 +92,16 @@ let index = vector(count)
 let total = running*(index + 1)
 let window = (total[40,430] - total[0,390])/40
 let after_step = window[140,279]
+let before_v = mean(window[80,139])
 let final_v = mean(window[200,279])
 let dip_low = vecmin(after_step)
 let at_dip = after_step eq dip_low
 let past_dip = avg(at_dip) gt 0
 let rebound_high = vecmax(after_step*past_dip + (1 - past_dip)*dip_low)
-let dip = final_v - dip_low
+let dip = before_v - dip_low
 let rebound = rebound_high - final_v
 let overshoot_pct = 100*(rebound + abs(rebound))/2/dip
-print final_v dip rebound
+print before_v final_v dip rebound
 print overshoot_pct
 .endc
 .end

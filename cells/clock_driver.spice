@@ -1,6 +1,7 @@
 * ============================================================================
 * clock_driver.spice  -  clock gate, non-overlap phases and plate drivers
 * ============================================================================
+.include flip_flop.spice
 
 * ----------------------------------------------------------------------------
 * Slow delay stage pair (non-inverting)
@@ -52,96 +53,6 @@ cw2   s2 vss 5f
 cw3   s3 vss 20f
 .ends clock_driver_plate
 
-* ----------------------------------------------------------------------------
-* Flip-flops with asynchronous reset and set
-* ----------------------------------------------------------------------------
-* The kit's flip-flops carry no junction areas, so their storage nodes hold
-* less charge than the simulator's charge tolerance, and a long time step can
-* land a latch in its other state. Each storage node here carries 20 fF, which
-* keeps its charge above that tolerance.
-.subckt clock_driver_flop_reset clk d rb q vdd vss
-* clock and control inverters
-xclk_n  clkb   clk    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclk_p  clkb   clk    vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xctl_n  ctl_i  rb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xctl_p  ctl_i  rb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* master, open while clk is low
-xtg1_n  m1     clkb   d     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg1_p  m1     clk    d     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm2_n1  m2     m1     m2_s  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2_n2  m2_s   rb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2_p1  m2     m1     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm2_p2  m2     rb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmf_n   mf     m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmf_p   mf     m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtg2_n  m1     clk    mf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg2_p  m1     clkb   mf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* slave, open while clk is high
-xtg3_n  s1     clk    m2    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg3_p  s1     clkb   m2    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xq_n1   q      s1     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xq_n2   q      ctl_i  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xq_p1   q      s1     q_s   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xq_p2   q_s    ctl_i  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsf_n   sf     q      vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsf_p   sf     q      vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtg4_n  s1     clkb   sf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg4_p  s1     clk    sf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* wire load
-cw1  clkb   vss 2f
-cw2  ctl_i  vss 20f
-cw3  m1     vss 20f
-cw4  m2     vss 20f
-cw5  mf     vss 20f
-cw6  s1     vss 20f
-cw7  sf     vss 20f
-cw8  q      vss 20f
-.ends clock_driver_flop_reset
-
-.subckt clock_driver_flop_set clk d sb q vdd vss
-* clock and control inverters
-xclk_n  clkb   clk    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclk_p  clkb   clk    vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xctl_n  ctl_i  sb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xctl_p  ctl_i  sb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* master, open while clk is low
-xtg1_n  m1     clkb   d     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg1_p  m1     clk    d     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm2_n1  m2     m1     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2_n2  m2     ctl_i  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2_p1  m2     m1     m2_s  vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm2_p2  m2_s   ctl_i  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmf_n   mf     m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmf_p   mf     m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtg2_n  m1     clk    mf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg2_p  m1     clkb   mf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* slave, open while clk is high
-xtg3_n  s1     clk    m2    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg3_p  s1     clkb   m2    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xq_n1   q      s1     q_s   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xq_n2   q_s    sb     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xq_p1   q      s1     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xq_p2   q      sb     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsf_n   sf     q      vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsf_p   sf     q      vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtg4_n  s1     clkb   sf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg4_p  s1     clk    sf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* wire load
-cw1  clkb   vss 2f
-cw2  ctl_i  vss 20f
-cw3  m1     vss 20f
-cw4  m2     vss 20f
-cw5  mf     vss 20f
-cw6  s1     vss 20f
-cw7  sf     vss 20f
-cw8  q      vss 20f
-.ends clock_driver_flop_set
 
 * ----------------------------------------------------------------------------
 * Clock driver
@@ -170,7 +81,7 @@ xdelay2   ck2 delayed2 vdd vss clock_driver_delay
 * skip is taken when phase 2 falls, inside the gap before the next phase 1,
 * so a cycle is either run whole or dropped whole. The flip-flop is set in
 * power-down, so the first cycle after wake-up waits for the regulator.
-xskip     ck2_b skip clock_enable skipping vdd vss clock_driver_flop_set
+xskip     ck2_b skip clock_enable skipping vdd vss flip_flop_set
 xstop1    ck1_b skipping              vss vss vdd vdd drive1      sky130_fd_sc_hd__nor2_1
 xstop2    ck2_b skipping              vss vss vdd vdd drive2      sky130_fd_sc_hd__nor2_1
 
@@ -191,8 +102,8 @@ xplate2   drive2 phi2 vdrive vss enable_b clock_driver_plate
 * then opens with a whole phase b. Run low clears a side at once.
 xallow_p  run_p clock_enable          vss vss vdd vdd allow_p     sky130_fd_sc_hd__and2_1
 xallow_n  run_n clock_enable          vss vss vdd vdd allow_n     sky130_fd_sc_hd__and2_1
-xrun_p    ck1_b vdd allow_p running_p vdd vss clock_driver_flop_reset
-xrun_n    ck1_b vdd allow_n running_n vdd vss clock_driver_flop_reset
+xrun_p    ck1_b vdd allow_p running_p vdd vss flip_flop_reset
+xrun_n    ck1_b vdd allow_n running_n vdd vss flip_flop_reset
 
 * phase and feed lines
 xphase_ap ck1 running_p               vss vss vdd vdd phase_a_p   sky130_fd_sc_hd__and2_1

@@ -10,7 +10,9 @@ locked limits and the reference paper, and who worked concrete cases through it
 at the worst corner. Every case below changed the plan or the circuit, or is
 carried as an open item. No limit was eased. The first round gave R1 to R11, a
 second reading of the revised plan gave S1 to S5, and a later reading of the
-plan against its budgets gave C1.
+plan against its budgets gave C1. The first circuit was then read as built,
+which gave F0 to F11, and the plan changed after it was read once more, which
+gave G1 to G5.
 
 2. Findings
 ===========
@@ -136,6 +138,115 @@ section 3 says where that is kept.
        well capacitance (p-well to deep n-well, deep n-well to substrate)
        in the schematic from the first cut.
      - drive bench supply_ua at tt; hv_core bench vmid_ua
+
+   * - F0
+     - With power_down and hiz steady the sequencer dropped ready and entered
+       a false power-down in the whole macro, because the kit flip-flops'
+       storage nodes hold less charge than the step control watches.
+     - blocking
+     - Whole-macro benches run with trtol = 3; the clock driver and
+       regulator use their own flip-flops with wire load on each storage
+       node. chgtol alone did not hold the count (doc/failures).
+     - drive and modes benches print ready_falls at every corner and sample
+   * - F1
+     - The linear Vmid loop let Vmid sag 0.3 to 0.45 V at each edge, failed
+       the slow corner's range and leaked 639 nA in power-down.
+     - blocking
+     - Vmid regulated to 3.0 V by pulse skipping: divider with MIM
+       compensation, preamplifier, latch that drops whole mid-pump cycles.
+     - drive bench (vmid_min_v, vmid_ripple_v, voh, supply_ua), midloop, idle
+   * - F2
+     - The soft-start follower propped vref up while the core sat at zero
+       current, so the start-up let go and Vmid ran away.
+     - blocking
+     - Soft start removed; the start-up judges the core by its mirrored
+       current; skip is high while vref is low.
+     - startup bench with a 1 us power-down restart; modes bench 1 us pulse
+   * - F3
+     - Power-down needed the clock: clocked flip-flops without reset left the
+       reference and regulator on at power-up.
+     - serious
+     - Analog enables taken from power_down; every flip-flop set or cleared
+       asynchronously; the count cleared while the clock gate is closed.
+     - idle bench (stopped_na, clock_low_na), logic_reset in Icarus
+   * - F4
+     - The 63.2 % crossing hid a slow tail of the rising edge.
+     - serious
+     - tau is the area between the settled level and the output over the
+       half-period, over the settled level; the crossing is printed beside it.
+     - drive.t_over_tau at every corner
+   * - F5
+     - power_down edges with hiz settled high reset an electrode held at 6 V.
+     - serious
+     - No entry reset while hiz stays settled high: the release flag is never
+       touched by power_down.
+     - modes bench held_min_v across the power_down edges; logic_bench
+   * - F6
+     - The series capacitors' middle node had no DC level in silicon.
+     - serious
+     - The middle node is returned to ground at every reset of its side by a
+       small stacked NMOS switch, with a second one holding node 2.
+     - modes and hvcore benches started 1 V off the split (cap_stress_v,
+       cap_max_v)
+   * - F7
+     - High-pump node 1 went to -0.54 to -0.72 V after every restart.
+     - serious
+     - Input diode fed from a per-side feed line at Vmid while the side runs.
+     - node_min_v of the drive and hvcore benches
+   * - F8
+     - The drive bench sat at its time limit and CI took 66 minutes.
+     - serious
+     - No print step caps the time step; each run's CPU time is printed in
+       the CI log. The 6 CPU-minute budget is not met yet (signoff/pending).
+     - CPU time table of the CI log
+   * - F9
+     - Mid-pump plate drivers on a bare VDD leaked over 1.3 uA in power-down.
+     - serious
+     - hvt PMOS header on the drivers' rail, off in power-down, with a
+       hold-low device on every node behind it.
+     - idle bench at ff_hot (supply_na, stopped_na)
+   * - F10
+     - The entry reset lasted 5 cycles, not 8.
+     - minor
+     - 3-bit count of 8 cycles.
+     - logic_bench
+   * - F11
+     - The level shifters' pull-down ratio was about 3 to 1, not the 10 to 1
+       their comment gave.
+     - minor
+     - Pull-downs sized for at least 3 to 1 at ss_cold with Vmid 3.3 V (about
+       6 to 1 in hv_core, 19 to 1 in the precharge shifter).
+     - clockdrv and hvcore benches at ss_cold
+   * - G1
+     - A resistive bleed on the series pair would cost about 20 uA.
+     - serious
+     - Stacked NMOS reset switch instead of a bleed.
+     - drive.supply_ua at tt; modes cap_stress_v
+   * - G2
+     - A 3.3 V set point left 0.3 V of margin at the fast corner maximum.
+     - serious
+     - Set point 3.0 V.
+     - drive.voh_max_v at ff_cold and ff_hot, voh_min_v at ss_cold
+   * - G3
+     - An uncompensated divider lets several full-strength cycles through
+       after a short power-down.
+     - serious
+     - MIM capacitors across the divider in its tap ratio (8.4 pF).
+     - modes vmid_restart_max_v; midloop vmid_max_v
+   * - G4
+     - The load-step figure would read skipping ripple as rebound.
+     - serious
+     - Overshoot read from Vmid averaged over a sliding 4 us window, the dip
+       counted from the level before the step, the ripple printed beside it.
+     - midloop at every corner
+   * - G5
+     - power_down touching the release flag either pulls a held electrode
+       down or releases a pumped output.
+     - serious
+     - power_down never touches the flag; hiz low clears it; only a
+       completed entry count sets it.
+     - modes bench (hiz then power_down within the count), logic_bench,
+       logic_reset
 
 3. Status
 =========

@@ -166,7 +166,9 @@ The flip-flops are clocked by clk AND (not power_down OR (hiz XOR released)).
 In settled power-down hiz equals the flag, so nothing toggles but the gate's
 clk input, while a hiz rise in power-down opens the gate for the entry count.
 The count is cleared asynchronously whenever the gate is closed, by the same
-enable net.
+enable function. In the synthesised netlist the gate is one a21boi cell and the
+clear comes from a separate nand2 on the same inputs, so the two differ by about
+one gate delay.
 
 The enable changes asynchronously, so the gate can pass a runt pulse. Every
 case was worked through:

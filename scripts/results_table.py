@@ -17,8 +17,9 @@ def section(table, run):
     rows = [line for line in table.strip().splitlines() if line.startswith("|")]
     if len(rows) < 3 or not rows[0].startswith("| Row |"):
         raise ValueError("the table has no header or no rows")
-    return "\n".join([BEGIN, "", f"The table below is signoff's spec/table.md of {run}. Every figure comes from the",
-                      "schematic (transistor netlists with estimated wire loads); no block is drawn yet.", "", *rows, "", END])
+    return "\n".join([BEGIN, "", f"The table below is signoff's spec/table.md of {run}. Every analog figure comes",
+                      "from the schematic (transistor netlists with estimated wire loads), because no block is",
+                      "drawn yet. The logic rows come from Icarus and the stock OpenROAD flow.", "", *rows, "", END])
 
 
 def main(argv=None):

@@ -30,7 +30,16 @@ def test_pins_follow_the_kit_order(tmp_path):
     assert "x2 n1 vss vss vdd vdd y sky130_fd_sc_hd__clkinv_1" in lines
 
 
-@pytest.mark.parametrize("name", ["assign.v", "absent.v"])
+def test_flip_flops_take_the_own_netlists(tmp_path):
+    done, output = convert("flops.v", tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = output.read_text().splitlines()
+    assert lines[1] == ".include flip_flop.spice"
+    assert "x1 clk d rb q vdd vss flip_flop_reset" in lines
+    assert "x2 clk q sb r vdd vss flip_flop_set" in lines
+
+
+@pytest.mark.parametrize("name", ["assign.v", "absent.v", "flop_missing_pin.v"])
 def test_bad_netlist_fails(name, tmp_path):
     done, output = convert(name, tmp_path)
     assert done.returncode != 0

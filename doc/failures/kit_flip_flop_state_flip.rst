@@ -17,3 +17,8 @@ Fix. The clock driver and the regulator use their own flip-flops, built of
 kit transistors with 20 fF of wire load on every storage node, which keeps the
 node charge above the tolerance. Every restart now begins with phase b at all
 four corners.
+
+The sequencer's synthesised netlist met the same fault in the whole macro
+(false restarts and a stuck count), so its dfrtp_1 and dfstp_1 instances are
+simulated with these netlists too (cells/flip_flop.spice). The Liberty, the
+Icarus benches and the OpenROAD flow still use the kit's cells.

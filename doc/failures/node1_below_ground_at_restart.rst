@@ -12,7 +12,9 @@ low and nothing holds node 1 up. Starting every restart with phase b keeps node
 1 from being pulled down by a first phase a, but does not cover this case. It
 lasts a few cycles, until the output is above about alpha Vmid less two drops.
 
-Fix. Not made yet, and listed in signoff/pending. Candidates are an input
-diode fed from a line that stays at Vmid while the side runs (which needs a run
-signal in hv_core, an architecture change), or a clamp that holds node 1 at
-ground without a junction.
+Fix. The input diode of each side is fed from its own feed line, a level
+shifter and buffer that sits at Vmid while the side runs and at 0 V otherwise,
+and every restart raises the feed line before the first phase b. Node 1 is
+then clamped at Vmid less one drop from the first cycle on. The lowest
+high-pump node is -0.03 to -0.04 V on the hvcore bench at all four corners
+and -0.013 V on the drive bench at tt.

@@ -15,6 +15,17 @@ every net and a stronger clock gate (a21boi_2) did not help. The same netlist
 counted correctly with the step capped at 0.05, 0.2 (default chgtol), 0.5 and
 1 ns (chgtol = 1e-16), so the logic is sound and the step is at fault.
 
-Fix. The sequencer's own bench sets chgtol = 1e-16 and caps the step at 1 ns.
-The macro benches use the configuration's step settings, which are not changed
-here; any bench whose sequencer must count needs the same care.
+Fix. In the whole macro no step control was enough. Over the first 25 us of
+the drive bench at tt, ready rose 2.5 cycles early with the default
+tolerances, 3 cycles late with vntol and abstol raised, and never with
+method = trap or with a clock buffer (clkbuf_4) after the gate. Timing marks
+placed through each rising clock edge by extra breakpoints did not change it.
+trtol = 3 gave the right count at the start of the run, but the whole drive
+bench at tt then still showed four false restarts between 21 and 49 us, the
+modes bench seven, and at ff_hot ready never rose. The sequencer's flip-flops
+are therefore simulated with the project's own flip-flop netlists
+(cells/flip_flop.spice, the same ones the clock driver and regulator use),
+which scripts/netlist_to_spice.py puts in place of dfrtp_1 and dfstp_1. With
+them, at the default tolerances, ready rose at 14.0 us at all four corners in
+25 us runs of the drive bench. The sequencer's own idle bench keeps its
+chgtol = 1e-16 and 1 ns step.

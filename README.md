@@ -3,7 +3,8 @@
 gaylift_pump is a hard macro for a SKY130 microcontroller that drives a
 differential high-voltage square wave onto the two electrodes of an
 electrostatic MEMS resonator. A first Dickson pump lifts the 1.62 to 1.98 V
-supply to a regulated mid voltage Vmid of 3.3 V. Level shifters powered from
+supply to a mid voltage Vmid of 3.0 V, regulated by skipping whole mid-pump
+cycles while a clocked comparator finds Vmid above its set point. Level shifters powered from
 Vmid swing the plates of a second Dickson pump for each side, so each output
 settles near Vmid (1 + 2 alpha) - 3 Vd, 7 to 8 V, into 10 pF at a 10 kHz drive.
 Each output is pulled to ground by a stacked, non-floating NMOS switch while
@@ -17,9 +18,9 @@ The signal flow is shown below.
 
 ```
  power_down, hiz, drive --> sequencer --> enables, run_p/n, reset_p/n, precharge, ready
- clk --------------------> clock_driver --phi1/phi2 on vdrive--> mid_pump --vmid--> hv_core
-                                |  '- phase lines p/n (1.8 V) ----------------------> hv_core
- reference --vref--> mid_regulator --vdrive, vmid_high--> clock_driver
+ clk --------------------> clock_driver --phi1/phi2 on gated VDD, skipped--> mid_pump --vmid--> hv_core
+                                |  '- phase and feed lines p/n (1.8 V) -------------------> hv_core
+ reference --vref--> mid_regulator (divider, comparator, latch) --skip--> clock_driver
  hv_core: per side, level shifters -> high pump -> outp/outn, stacked reset switch, vcas hold
 ```
 
@@ -33,7 +34,7 @@ The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | clk | input | 2 MHz clock, may keep running in power-down |
 | power_down | input | asynchronous, high holds the macro off, high while vdd ramps |
-| hiz | input | high releases both outputs |
+| hiz | input | high releases both outputs after an 8-cycle output reset, low while vdd ramps |
 | drive | input | 10 kHz, high pumps outp and resets outn, low the reverse |
 | outp, outn | output | 0 V or the high level, 10 pF each |
 | ready | output | high once the wake-up sequence has finished |
@@ -77,13 +78,16 @@ schematic (transistor netlists with estimated wire loads); no block is drawn yet
 
 The two commands are these:
 
-    make drive     # the drive bench at the typical corner, through signoff sim
+    make drive     # the drive bench at tt, nominal sample only, through signoff sim
     make test      # build from source, unit tests, and signoff run, whole
 
 `make` synthesises the sequencer with Yosys to sky130_fd_sc_hd cells and writes
 its SPICE netlist to build/sequencer/ (generated, never committed). Every bench
 can be run alone as `make BENCH` (drive, modes, reset, idle, hiz, startup,
-refloop, midloop, midpump, clockdrv, hvcore).
+refloop, midloop, midpump, clockdrv, hvcore). The whole-macro benches take
+several CPU minutes each (section 5). `make logic-bench`, `make logic-reset`
+and `make logic-flow` run the sequencer's Icarus testbench, its reset test and
+the stock OpenROAD flow.
 
 ## 4. Sign-off
 
@@ -117,6 +121,9 @@ cause and fix, and doc/design_review.rst keeps the review of the plan.
 
 ## 6. Tools
 
-ngspice, Yosys (with the sky130_fd_sc_hd Liberty of the PDK), Python 3 with
-NumPy and pytest, and the SKY130 PDK under $PDK_ROOT. The EDA tools come with the
-machine image; .ci/run installs the Python packages it needs.
+ngspice, Yosys (with the sky130_fd_sc_hd Liberty of the PDK), Icarus Verilog,
+OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy and pytest, and the
+SKY130 PDK under $PDK_ROOT. The EDA tools come with the machine image; .ci/run
+installs the Python packages it needs. scripts/plot_run.py (matplotlib, not
+needed by CI) plots the sequencer's outputs, Vmid, the plates and the outputs
+of a whole-macro run from its raw file.
