@@ -69,7 +69,7 @@ test: all unit signoff
 
 # One bench at the typical corner, nominal sample only, e.g. make drive
 $(BENCHES): all
-	@echo "signoff sim: bench $@ at tt, nominal sample only (the whole-macro benches take a few CPU minutes)"
+	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take 10 to 20 CPU minutes, the others 2 or less"
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 clean:

@@ -103,13 +103,14 @@ meas tran release_level_v find v(outp) at=131u
 * Sequencer
 * ----------------------------------------------------------------------------
 * A fall of ready counts as false when power_down and hiz have both been
-* steady for the 6 us before it.
+* steady for the 6 us before it. The supply ramp and the first wake-up are
+* left out, because the threshold is half of a supply that is still near 0 V.
 let ready_high = v(ready) gt 0.5*v(vlogic)
 let points = length(ready_high)
 let ready_before = ready_high[0, points - 2]
 let ready_after = ready_high[1, points - 1]
 let t = time[1, points - 1]
-let edge_a = (t gt 10u and t lt 16u) or (t gt 60u and t lt 66u) or (t gt 72u and t lt 78u)
+let edge_a = (t lt 16u) or (t gt 60u and t lt 66u) or (t gt 72u and t lt 78u)
 let edge_b = (t gt 80u and t lt 92u) or (t gt 100u and t lt 111u) or (t gt 125u and t lt 139u)
 let edge_c = (t gt 137u and t lt 143u) or (t gt 150u and t lt 157u) or (t gt 180u and t lt 186u)
 let near_edge = edge_a or edge_b or edge_c

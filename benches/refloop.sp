@@ -31,6 +31,7 @@ cvref    vref vss 50f
 * ----------------------------------------------------------------------------
 .control
 ac dec 20 10 1e9
+rusage all
 let gain = -v(output)/v(gate)
 let gain_db = db(gain)
 let phase_deg = 180/pi*cph(gain)

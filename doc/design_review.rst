@@ -252,4 +252,31 @@ section 3 says where that is kept.
 =========
 
 Status of each covering run is kept in the README's results table and in
-signoff/pending, which lists every row still missed with its best figure.
+signoff/pending, which lists every row still missed with its best figure. For
+F0 to G5 the CI run of commit 898f3e4 (2026-12-23, schematic) showed the
+following.
+
+* F0: drive.ready_falls was 0 at every corner and in all 16 samples. The
+  modes bench counted 2 falls at every corner, both in the supply ramp, which
+  the bench has since left out of its count.
+* F1, F9, G2: Vmid stayed within 2.82 to 3.13 V on the drive bench, its
+  ripple was at most 0.18 V (ff_hot), the outputs settled at 7.25 to 7.86 V,
+  the supply was 36.3 uA at tt and the power-down current 36.9 nA at ff_hot.
+* F2, G3: after the 1 us power-down pulse vref came back within 0.005 % and
+  Vmid stayed at or below 3.13 V at every corner.
+* F3: idle.stopped_na was 23.3 nA and idle.clock_low_na 27.5 nA at ff_hot;
+  logic_reset found no unknown output.
+* F4: t_over_tau from the area deficit was 25.6 at worst (ff_cold).
+* F5, G5: the electrode held at 6 V did not move across the power_down edges
+  (held_min_v 6.00 V at every corner), and after hiz followed by power_down
+  within the count the output was at 0 V when released.
+* F6, G1: with the middle nodes started 1 V off their split, cap_stress_v was
+  at most 4.19 V (ff_hot).
+* F7: node_min_v was -0.017 V at worst on the drive bench and -0.043 V on the
+  hvcore bench (run once at four corners outside CI).
+* F8: the drive bench took 11.5 to 13.5 CPU minutes and the run 337, over the
+  budgets of 6 and 200 (signoff/pending).
+* F10: logic_bench found no mismatch with the model, which counts 8 cycles.
+* F11: the clockdrv and hvcore benches were run at ss_cold outside CI.
+* G4: midloop.overshoot_pct met at tt, ff_cold and ff_hot, and read 38.7 %
+  at ss_cold (signoff/pending).

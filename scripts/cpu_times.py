@@ -17,7 +17,7 @@ class TimeError(Exception):
 
 
 def run_seconds(log_text):
-    """Seconds of the last analysis in one run log, or None when the run never finished."""
+    """Seconds of the last analysis in one run log, or None when the log has no analysis time."""
     found = TIME_LINE.findall(log_text)
     if not found:
         return None
@@ -31,19 +31,21 @@ def run_seconds(log_text):
 
 
 def collect(folder):
-    """{run name: seconds or None} of every run.log below folder."""
+    """{run name: seconds or None} of every ngspice run below folder (a run.log beside its run.sp)."""
     folder = Path(folder)
     if not folder.is_dir():
         raise TimeError(f"{folder} is not a folder")
     runs = {}
     for log in sorted(folder.rglob("run.log")):
+        if not (log.parent / "run.sp").is_file():
+            continue
         name = str(log.parent.relative_to(folder))
         try:
             runs[name] = run_seconds(log.read_text(errors="replace"))
         except TimeError as error:
             raise TimeError(f"{log}: {error}") from None
     if not runs:
-        raise TimeError(f"{folder} holds no run.log")
+        raise TimeError(f"{folder} holds no ngspice run")
     return runs
 
 
@@ -67,10 +69,10 @@ def main(argv=None):
         print(f"cpu_times: error: {error}", file=sys.stderr)
         return 1
     for name, seconds in runs.items():
-        shown = "did not finish" if seconds is None else f"{seconds / 60:6.2f} CPU min"
+        shown = "no analysis time in its log" if seconds is None else f"{seconds / 60:6.2f} CPU min"
         print(f"{name:50s} {shown}")
     total, longest, longest_seconds, unfinished = summary(runs)
-    print(f"runs: {len(runs)}, unfinished: {len(unfinished)}")
+    print(f"runs: {len(runs)}, without an analysis time (unfinished, or no rusage in the deck): {len(unfinished)}")
     if longest is not None:
         print(f"longest: {longest} {longest_seconds / 60:.2f} CPU min")
     print(f"total: {total / 60:.1f} CPU min")

@@ -47,3 +47,7 @@ def test_missing_folder_fails():
 
 def test_empty_folder_fails(tmp_path):
     assert cpu_times.main([str(tmp_path)]) == 1
+
+
+def test_other_tools_logs_are_left_out():
+    assert "flow/logs" not in cpu_times.collect(CASES / "two")

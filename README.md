@@ -43,34 +43,35 @@ The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
 
 <!-- results: written by scripts/results_table.py -->
 
-The table below is signoff's spec/table.md of the CI run of 2026-12-23 (signoff run signoff/gaylift_pump.toml in a clean clone, 3980 s). Every figure comes from the
-schematic (transistor netlists with estimated wire loads); no block is drawn yet.
+The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 898f3e4 (bash .ci/run in a clean clone with an empty HOME, 2818 s on 8 cores, 337 CPU minutes of ngspice, SIGNOFF OPEN). Every analog figure comes
+from the schematic (transistor netlists with estimated wire loads), because no block is
+drawn yet. The logic rows come from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settled output high level, lower side | at least 6 |  | V |  |  |  | not measured |
-| Difference of the two sides' settled high levels under mismatch | at most 2 | 195.04 | % | tt sample 8 | 2.0345 | 195.04 | missed on the schematic |
-| Highest output level in the measured period, either side | at most 9.5 |  | V |  |  |  | not measured |
-| Largest gate-source or gate-drain voltage of any 5 V MOS device | at most 5.5 |  | V |  |  |  | not measured |
-| Largest drain-source, drain-body or source-body voltage of any 5 V MOS device | at most 10.5 |  | V |  |  |  | not measured |
-| Largest voltage across any capacitor of the kit | at most 5 |  | V |  |  |  | not measured |
-| Drive period over the rising edge's time constant, worse side | at least 14 |  |  |  |  |  | not measured |
-| Output fall time from 90 % to 10 % at reset | at most 1 | 0.26951 | us | ss_cold | 0.12624 | 0.26951 | met on the schematic |
-| Power-down release to 90 % of the settled output | at most 50 |  | us |  |  |  | not measured |
-| Average supply current over the measured drive period | at most 60 | 99.53 | uA | tt | 99.53 | 99.53 | missed on the schematic |
-| Supply current in power-down, sequencer included | at most 200 | 638.53 | nA | ff_hot | 638.53 | 638.53 | missed on the schematic |
-| Output leakage in high-impedance mode with 6 V held on the electrode | at most 1 | 0.11079 | nA | tt temp=85 | 0.036728 | 0.11079 | met on the schematic (stretch) |
-| Amplitude of the 10 kHz fundamental of outp minus outn | at least 8 | 7.7255 | V | tt | 7.7255 | 7.7255 | missed on the schematic |
-| Amplitude of the 10 kHz fundamental of outp minus outn, every corner | at least 6.97 |  | V |  |  |  | not measured |
-| Power-down release to the reference within 1 % of its final value | at most 10 | 2.0356 | us | ss_cold | 1.4007 | 2.0356 | met on the schematic |
-| Phase margin of the reference amplifier's loop | at least 45 | 85.032 | deg | ff_hot | 85.032 | 87.224 | met |
-| Vmid overshoot after a 30 uA load step | at most 25 | 63.947 | % | ff_hot | 1.3252 | 63.947 | missed on the schematic |
+| Settled output high level, lower side | at least 6 | 7.249 | V | ss_cold | 7.249 | 7.8202 | met on the schematic |
+| Difference of the two sides' settled high levels under mismatch | at most 2 | 0.34555 | % | tt sample 16 | 0.0020101 | 0.34555 | met on the schematic |
+| Highest output level in the measured period, either side | at most 9.5 | 7.8651 | V | ff_hot | 7.3129 | 7.8651 | met on the schematic |
+| Largest gate-source or gate-drain voltage of any 5 V MOS device | at most 5.5 | 4.6333 | V | ff_hot | 4.1197 | 4.6333 | met on the schematic |
+| Largest drain-source, drain-body or source-body voltage of any 5 V MOS device | at most 10.5 | 8.1354 | V | ff_hot | 7.801 | 8.1354 | met on the schematic |
+| Largest voltage across any capacitor of the kit | at most 5 | 4.193 | V | ff_hot | 3.7662 | 4.193 | met on the schematic |
+| Drive period over the rising edge's time constant, worse side | at least 14 | 25.582 |  | ff_cold | 25.582 | 28.995 | met on the schematic |
+| Output fall time from 90 % to 10 % at reset | at most 1 | 0.21846 | us | ss_cold | 0.10062 | 0.21846 | met on the schematic |
+| Power-down release to 90 % of the settled output | at most 50 | 12.821 | us | ss_cold | 11.789 | 12.821 | met on the schematic |
+| Average supply current over the measured drive period | at most 60 | 36.347 | uA | tt | 36.347 | 36.347 | met on the schematic |
+| Supply current in power-down, sequencer included | at most 200 | 36.912 | nA | ff_hot | 36.912 | 36.912 | met on the schematic |
+| Output leakage in high-impedance mode with 6 V held on the electrode | at most 1 | 0.11081 | nA | tt temp=85 | 0.036727 | 0.11081 | met on the schematic (stretch) |
+| Amplitude of the 10 kHz fundamental of outp minus outn | at least 8 | 9.4537 | V | tt | 9.4537 | 9.4537 | met on the schematic |
+| Amplitude of the 10 kHz fundamental of outp minus outn, every corner | at least 6.97 | 8.9695 | V | ss_cold | 8.9695 | 9.6823 | met on the schematic |
+| Power-down release to the reference within 1 % of its final value | at most 10 | 3.0737 | us | ss_cold | 1.8131 | 3.0737 | met on the schematic |
+| Phase margin of the reference amplifier's loop | at least 45 | 85.189 | deg | ff_hot | 85.189 | 87.328 | met |
+| Vmid overshoot after a 30 uA load step | at most 25 | 38.718 | % | ss_cold | 0 | 38.718 | missed on the schematic |
 | Model's settled output against the transistors' | at most 10 |  | % |  |  |  | not measured |
-| Mismatches between the sequencer and its reference model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Mismatches between the sequencer and its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing, DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 5.872 | ns | tt | 5.872 | 5.872 | met |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met |
 
 <!-- end of results -->
 
@@ -105,19 +106,45 @@ which CI prints at the end of every run.
 
 ## 5. State of the design
 
-The circuit is a first cut at transistor level: no block is drawn yet, every
-figure comes from the schematic with estimated wire loads, and the Python
-model and the sequencer's own tests are still to come. signoff/pending lists
-every open item with its best figure. In the run of section 2 the reset fall, the
-reference start-up and the reference loop meet their rows at every corner. The
-Vmid loop is marginal in the whole macro, which leaves the supply current and
-the fundamental short at tt, the side match short under mismatch, one side idle
-at ss_cold and the output over 9.5 V at ff_hot. The ff_cold drive and modes runs
-passed their time limits. The power-down current is 639 nA at ff_hot, and
-high-pump node 1 falls below the plan's -0.3 V floor on the first cycles after a
-restart.
+The circuit is at transistor level and no block is drawn yet, so every analog
+figure comes from the schematic with estimated wire loads. Vmid is regulated by
+pulse skipping, each high pump's input diode is fed from its own feed line, the
+series capacitors' middle nodes are returned to ground at every reset, and the
+sequencer's power-down acts without the clock. The sequencer's flip-flops are
+simulated with the project's own flip-flop netlists (cells/flip_flop.spice),
+because the kit's flip-flop netlists carry no junction areas and changed state
+between clock edges in the whole macro. The Python model, the drawn core and
+the crossing runs are still to come, and signoff/pending lists every open item
+with its best figure.
+
+The sign-off run of section 2 printed the figures below, which have no rows of
+their own. Every whole-macro run printed no fall of ready with its inputs
+steady.
+
+| Figure | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|
+| drive.vmid_min_v, V | 2.84 | 2.82 | 2.85 | 2.82 |
+| drive.vmid_max_v, V | 3.10 | 3.10 | 3.13 | 3.13 |
+| drive.vmid_ripple_v, V | 0.13 | 0.05 | 0.05 | 0.18 |
+| drive.node_min_v, V | -0.012 | -0.008 | -0.016 | -0.017 |
+| drive.cascode_margin_v, V | 1.36 | 1.51 | 1.50 | 1.14 |
+| drive.ready_falls | 0 | 0 | 0 | 0 |
+| drive CPU time, min | 11.5 | 11.8 | 13.5 | 11.5 |
+| modes.held_min_v, V | 6.00 | 6.00 | 6.00 | 6.00 |
+| modes.vmid_restart_max_v, V | 3.09 | 3.07 | 3.11 | 3.13 |
+| modes.cascode_margin_v, V | 1.48 | 1.53 | 1.50 | 1.25 |
+| modes CPU time, min | 14.2 | 13.8 | 16.9 | 13.5 |
+| idle.stopped_na, idle.clock_low_na, nA | | | | 23.3, 27.5 |
+
+In that run modes.ready_falls read 2 at every corner. Both falls lie in the
+supply ramp, where ready is compared with half of a supply still near 0 V, and
+the bench has since left the ramp out of the count. The drive bench takes 11.5
+to 13.5 CPU minutes a run on the loaded 8-core machine of that run, against the
+plan's 6, and the whole run took 337 CPU minutes of ngspice and 47 minutes.
+
 doc/failures/ keeps a short note on each design failure met so far, with its
-cause and fix, and doc/design_review.rst keeps the review of the plan.
+cause and fix, and doc/design_review.rst keeps the review of the plan and of
+the first circuit.
 
 ## 6. Tools
 
