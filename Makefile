@@ -8,7 +8,7 @@ KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 SEQ      := build/sequencer
 BENCHES  := drive modes reset idle hiz startup refloop midloop midpump clockdrv hvcore
 
-.PHONY: all sequencer unit test signoff $(BENCHES) logic-bench logic-reset clean
+.PHONY: all sequencer unit test signoff crossings offsets $(BENCHES) logic-bench logic-reset clean
 
 all: sequencer
 
@@ -71,6 +71,19 @@ test: all unit signoff
 $(BENCHES): all
 	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take 10 to 20 CPU minutes, the others 2 or less"
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/crossings.rst
+# ----------------------------------------------------------------------------
+CROSSINGS := ff_hot_low_supply,ss_passives_low,ff_passives_high
+OFFSETS   := 0,62.5n,125n,187.5n,250n,312.5n,375n,437.5n
+
+crossings: all
+	signoff sim crossings/crossings.toml reset startup refloop midloop midpump clockdrv hvcore sequencer_idle --corner $(CROSSINGS) --samples 0
+
+offsets: all
+	signoff sim $(CONFIG) drive --corner ss_cold,ff_hot --samples 0 --at drive_delay=$(OFFSETS) --out build/offsets/drive
+	signoff sim $(CONFIG) reset --corner ss_cold,ff_hot --samples 0 --at reset_delay=$(OFFSETS) --out build/offsets/reset
 
 clean:
 	rm -rf build

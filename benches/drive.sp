@@ -19,7 +19,11 @@ vlogic   vlogic   0      pwl(0 0 2u {vdd})
 vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
 vpd      pd_src   0      pwl(0 {vdd} 10u {vdd} 10.002u 0)
 vhiz     hiz_src  0      0
-vdrive   drv_src  0      pwl(0 {vdd} 60u {vdd} 60.002u 0 110u 0 110.002u {vdd})
+* drive_delay moves both drive edges within a clock period for the offset runs.
+.param drive_delay = 0
+.param drive_shift = {drive_delay}
+vdrive   drv_src  0      pwl(0 {vdd} {60u + drive_shift} {vdd} {60.002u + drive_shift} 0
++                            {110u + drive_shift} 0 {110.002u + drive_shift} {vdd})
 
 xbclk    clk_src  0 0 vlogic vlogic clk         sky130_fd_sc_hd__buf_2
 xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2

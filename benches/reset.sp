@@ -13,7 +13,9 @@ reset: output fall of one pumped hv_core side
 .param pulses  = 80
 .param t_ramp  = 200n
 .param t_start = 6u
-.param t_reset = {t_start + pulses*period - 10n}
+.param reset_delay = 0
+.param reset_shift = {reset_delay}
+.param t_reset = {t_start + pulses*period - 10n + reset_shift}
 .param t_end   = {t_reset + 3u}
 
 * ----------------------------------------------------------------------------
@@ -57,7 +59,7 @@ Cload_n outn 0 10p
 * ----------------------------------------------------------------------------
 * Run and measures
 * ----------------------------------------------------------------------------
-.save v(outp)
+.save v(outp) v(reset_in)
 
 * The run starts from rest (uic), because the middle nodes of the series
 * pairs have no DC path while their side runs. TMAX is given explicitly,
@@ -68,7 +70,7 @@ Cload_n outn 0 10p
 run
 rusage all
 
-let t_reset = 6e-6 + 80*500e-9 - 10e-9
+meas tran t_reset when v(reset_in)=0.9 rise=1
 meas tran voh_v find v(outp) at=$&t_reset
 let level_90 = 0.9*voh_v
 let level_10 = 0.1*voh_v

@@ -272,8 +272,9 @@ following.
   within the count the output was at 0 V when released.
 * F6, G1: with the middle nodes started 1 V off their split, cap_stress_v was
   at most 4.19 V (ff_hot).
-* F7: node_min_v was -0.017 V at worst on the drive bench and -0.043 V on the
-  hvcore bench (run once at four corners outside CI).
+* F7, S3: node_min_v was -0.017 V at worst on the drive bench and -0.043 V on
+  the hvcore bench (run once at four corners outside CI), and -0.017 V at
+  worst over 8 drive-edge offsets at ss_cold and ff_hot (doc/crossings.rst).
 * F8: the drive bench took 11.5 to 13.5 CPU minutes and the run 337, over the
   budgets of 6 and 200 (signoff/pending).
 * F10: logic_bench found no mismatch with the model, which counts 8 cycles.

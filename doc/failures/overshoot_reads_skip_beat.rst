@@ -13,8 +13,12 @@ skip pattern, 8 to 30 mV peak to peak, which a 4 us window does not remove.
 The figure therefore divides one part of that beat by another. The raw vmid
 and its 4 us mean show no ringing.
 
-Fix. None yet. A split into a fine and a coarse branch (not built) would lower
-the beat and the dip together, so it would not change the ratio. The figure
-needs a dip that the loop can show, for example one referred to the level
-before the step, or a longer window. That changes the figure's definition in gaylift_pump
-architecture (section 6), and the row stays unmet until then.
+Fix, not yet found. Three attempts are recorded. (1) The dip below the final
+level gave 0 to 116 % between runs. (2) The dip is now counted from the level
+before the step, as the plain reading of a load step's response, which gave
+0 % at tt and ff_hot, 6.5 % at ff_cold and 38.7 % at ss_cold in the CI run of
+commit 898f3e4. At ss_cold the mid pump is weakest, its skip pattern is
+slowest and the ripple is 0.21 V, so the 4 us mean still carries a beat of
+about 30 mV. (3) A split into a fine and a coarse branch was weighed and not
+built, because it would lower the beat and the dip together. The row stays in
+signoff/pending with its ss_cold figure.

@@ -4,8 +4,8 @@ gaylift_pump is a hard macro for a SKY130 microcontroller that drives a
 differential high-voltage square wave onto the two electrodes of an
 electrostatic MEMS resonator. A first Dickson pump lifts the 1.62 to 1.98 V
 supply to a mid voltage Vmid of 3.0 V, regulated by skipping whole mid-pump
-cycles while a clocked comparator finds Vmid above its set point. Level shifters powered from
-Vmid swing the plates of a second Dickson pump for each side, so each output
+cycles while a clocked comparator finds Vmid above its set point. Level
+shifters powered from Vmid swing the plates of a second Dickson pump for each side, so each output
 settles near Vmid (1 + 2 alpha) - 3 Vd, 7 to 8 V, into 10 pF at a 10 kHz drive.
 Each output is pulled to ground by a stacked, non-floating NMOS switch while
 the other side pumps, and either can be released to high impedance. A
@@ -88,7 +88,10 @@ can be run alone as `make BENCH` (drive, modes, reset, idle, hiz, startup,
 refloop, midloop, midpump, clockdrv, hvcore). The whole-macro benches take
 several CPU minutes each (section 5). `make logic-bench`, `make logic-reset`
 and `make logic-flow` run the sequencer's Icarus testbench, its reset test and
-the stock OpenROAD flow.
+the stock OpenROAD flow. `make crossings` and `make offsets` run the records
+kept outside CI (doc/crossings.rst): the block benches at the specification's
+crossings, and the drive and reset benches with their edge stepped over one
+clock period.
 
 ## 4. Sign-off
 
@@ -103,6 +106,7 @@ which CI prints at the end of every run.
 | signoff/gaylift_pump.toml | the configuration of kind models: cells, benches, planted faults |
 | signoff/gaylift_pump.limits.toml | the locked corners and limits, an exact copy |
 | signoff/pending | every row still missed and every part not built yet |
+| crossings/crossings.toml | the crossing corners, run outside CI by `make crossings` |
 
 ## 5. State of the design
 
@@ -118,8 +122,8 @@ the crossing runs are still to come, and signoff/pending lists every open item
 with its best figure.
 
 The sign-off run of section 2 printed the figures below, which have no rows of
-their own. Every whole-macro run printed no fall of ready with its inputs
-steady.
+their own. Every drive run, at the four corners and in the 16 samples,
+printed no fall of ready with its inputs steady.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
