@@ -258,7 +258,7 @@ following.
 
 * F0: drive.ready_falls was 0 at every corner and in all 16 samples. The
   modes bench counted 2 falls at every corner, both in the supply ramp, which
-  the bench has since left out of its count.
+  the bench has since left out of its count (0 at tt on commit b4db703).
 * F1, F9, G2: Vmid stayed within 2.82 to 3.13 V on the drive bench, its
   ripple was at most 0.18 V (ff_hot), the outputs settled at 7.25 to 7.86 V,
   the supply was 36.3 uA at tt and the power-down current 36.9 nA at ff_hot.

@@ -142,7 +142,8 @@ printed no fall of ready with its inputs steady.
 
 In that run modes.ready_falls read 2 at every corner. Both falls lie in the
 supply ramp, where ready is compared with half of a supply still near 0 V, and
-the bench has since left the ramp out of the count. The drive bench takes 11.5
+the bench has since left the ramp out of the count (a later modes run at tt,
+signoff sim on commit b4db703, read 0 with the same stress figures). The drive bench takes 11.5
 to 13.5 CPU minutes a run on the loaded 8-core machine of that run, against the
 plan's 6, and the whole run took 337 CPU minutes of ngspice and 47 minutes.
 
