@@ -33,15 +33,15 @@ $(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py cells/fli
 # Each signoff run builds in its own folder, so runs side by side share no file.
 LOGIC    ?= $(or $(SIGNOFF_DIR),build/logic)
 CELL_V   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-ICARUS   := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+ICARUS   := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -I benches/logic
 
 # The gate netlist is renamed so that one simulation holds it beside the RTL.
 $(LOGIC)/sequencer_gates.v: $(SEQ)/sequencer.v
 	mkdir -p $(LOGIC)
 	sed 's/^module sequencer(/module sequencer_gates(/' $< > $@
 
-$(LOGIC)/%.vvp: benches/logic/%.sv benches/logic/sequencer_model.sv rtl/sequencer.sv $(LOGIC)/sequencer_gates.v
-	$(ICARUS) -s $* -o $@ $^ $(CELL_V)/primitives.v $(CELL_V)/sky130_fd_sc_hd.v
+$(LOGIC)/%.vvp: benches/logic/%.sv benches/logic/sequencer_model.sv rtl/sequencer.sv $(LOGIC)/sequencer_gates.v benches/logic/designs.svh
+	$(ICARUS) -s $* -o $@ $(filter-out %.svh,$^) $(CELL_V)/primitives.v $(CELL_V)/sky130_fd_sc_hd.v
 
 logic-bench: $(LOGIC)/logic_bench.vvp
 	vvp -n $<
