@@ -8,9 +8,9 @@ KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 SEQ      := build/sequencer
 BENCHES  := drive modes reset idle hiz startup refloop midloop midpump clockdrv hvcore
 
-.PHONY: all sequencer unit test signoff crossings offsets $(BENCHES) logic-bench logic-reset clean
+.PHONY: all sequencer layout layout-image unit test signoff crossings offsets $(BENCHES) logic-bench logic-reset clean
 
-all: sequencer
+all: sequencer layout
 
 # ----------------------------------------------------------------------------
 # Sequencer netlist
@@ -26,6 +26,24 @@ $(SEQ)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.ys $(SEQ)/cells.lib
 
 $(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py cells/flip_flop.spice
 	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) --flip-flops ../../cells/flip_flop.spice --output $@
+
+# ----------------------------------------------------------------------------
+# hv_core layout in Magic
+# ----------------------------------------------------------------------------
+LAYOUT   := build/hv_core
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)/hv_core.gds
+
+# Magic carries on after a Tcl error in batch mode, so its log is searched.
+$(LAYOUT)/hv_core.gds: layout/hv_core.tcl
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hv_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	@if grep -q "^Error" $(LAYOUT)/magic.log || [ ! -s $@ ]; then grep -A3 "^Error" $(LAYOUT)/magic.log; rm -f $@; exit 1; fi
+
+layout-image: $(LAYOUT)/hv_core.gds scripts/plot_layout.py
+	$(or $(PYTHON_EXE),python3) scripts/plot_layout.py $< doc/hv_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Sequencer testbench and reset test in Icarus
@@ -63,7 +81,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/hv_core.toml || status=1; \
+	exit $$status
 
 test: all unit signoff
 

@@ -92,6 +92,8 @@ let t_late_n = t_stop_n - 2e-6
 * settled levels, last 2 us of the second high half-period of each side
 meas tran voh_p_v avg v(outp) from=$&t_late_p to=$&t_stop_p
 meas tran voh_n_v avg v(outn) from=$&t_late_n to=$&t_stop_n
+let voh_min_v = min(voh_p_v, voh_n_v)
+let side_mismatch_pct = 200*abs(voh_p_v - voh_n_v)/(voh_p_v + voh_n_v)
 
 * rising edges, area between the settled level and the output
 meas tran area_p integ v(outp) from=$&t_rise_p to=$&t_stop_p
@@ -146,7 +148,7 @@ meas tran vmid_charge integ i(Vmid_source) from=$&t_rise_p to=$&t_stop_n
 let vmid_ua = -1e6*vmid_charge/(t_stop_n - t_rise_p)
 meas tran vmid_min_v min v(vmid) from=$&t_first to=$&t_stop_n
 
-print voh_p_v voh_n_v node_min_v cascode_margin_v vcas_max_v vmid_ua vmid_min_v
+print voh_p_v voh_n_v voh_min_v side_mismatch_pct node_min_v cascode_margin_v vcas_max_v vmid_ua vmid_min_v
 print plate_min_v cap_max_v t_over_tau tau_p_us tau_n_us t63_p_us t63_n_us
 .endc
 .end

@@ -5,18 +5,13 @@
 * ----------------------------------------------------------------------------
 * Junction diode in its own deep n-well
 * ----------------------------------------------------------------------------
-* 3 x 3 um n-diffusion in a 6 x 6 um p-well, 9 x 9 um deep n-well tied to the
-* cathode. The kit's series resistance (981e-12) makes ngspice's matrix
-* singular, and its sidewall capacitance stalls the time step once the
-* junction conducts, so rs_int is set to 0 as the kit does in its own models
-* and the perimeter is folded into the area (about 1 fF). The deep n-well
-* models (pw2dn, ps2dn) carry the same faults with no override, so each well
-* junction is a pw2nd junction of the same zero-bias capacitance (about 19 fF
-* p-well, 33 fF deep n-well).
-.subckt hv_core_diode anode cathode vss
-Xjunction anode cathode sky130_fd_pr__diode_pw2nd_11v0 area=10 perim=0 rs_int=0
-Xwell     anode cathode sky130_fd_pr__diode_pw2nd_11v0 area=22 perim=0 rs_int=0
-Xisolate  vss   cathode sky130_fd_pr__diode_pw2nd_11v0 area=39 perim=0 rs_int=0
+* 3 x 3 um n-diffusion in its own p-well, in a 9 x 9 um deep n-well tied to
+* the cathode. The kit's series resistance (981e-12) makes ngspice's matrix
+* singular, so rs_int is set to 0 as the kit does in its own models. The
+* p-well to deep n-well and deep n-well to substrate junctions are left to the
+* extraction, which gives them as capacitance (about 8 fF and 14 fF).
+.subckt hv_core_diode anode cathode
+Xjunction anode cathode sky130_fd_pr__diode_pw2nd_11v0 area=9 perim=12 rs_int=0
 .ends hv_core_diode
 
 * ----------------------------------------------------------------------------
@@ -47,11 +42,6 @@ Xbn2   out   drive vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5 ad=2.4 as=
 * 10 to 12 ns edges into a grounded 4 pF, and about 0.5 uA from Vmid at
 * 2 MHz beyond the plate charge, against 0.75 uA with a W = 16 um stage
 
-* wire load
-Cwire_inb   inb   vss 2f
-Cwire_set   set   vss 2f
-Cwire_level level vss 2f
-Cwire_drive drive vss 5f
 .ends hv_core_shifter
 
 * ----------------------------------------------------------------------------
@@ -71,17 +61,17 @@ Xcap2b middle plate_b sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * 4 pF each stage, the top one as two 8 pF in series for its 8 V
 
 * diode chain
-Xdin   feed_line node1 vss hv_core_diode
-Xd12   node1     node2 vss hv_core_diode
-Xdout  node2     out   vss hv_core_diode
+Xdin   feed_line node1 hv_core_diode
+Xd12   node1     node2 hv_core_diode
+Xdout  node2     out   hv_core_diode
 * The input diode hangs on the feed line, which stays at Vmid for the whole
 * run, so node 1 is clamped at Vmid less one drop even on the first cycles
 * after a restart, when node 1 empties itself into node 2 and the output.
 
 * vcas charge path from node 1
-Xdc1   node1   charge1 vss hv_core_diode
-Xdc2   charge1 charge2 vss hv_core_diode
-Xdc3   charge2 vcas    vss hv_core_diode
+Xdc1   node1   charge1 hv_core_diode
+Xdc2   charge1 charge2 hv_core_diode
+Xdc3   charge2 vcas    hv_core_diode
 * node 1 peaks near Vmid (1 + alpha) less one drop, three more drops put
 * vcas at the clamp or just below it, so node 1 is barely loaded
 
@@ -102,19 +92,6 @@ Xmid_switch  middle_low reset vss        vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 * node left above its split drags node 2 and node 1 below ground through the
 * upper capacitor, by about 0.7 V for each volt of offset.
 
-* wire load
-Cwire_plate_a    plate_a    vss 20f
-Cwire_plate_b    plate_b    vss 20f
-Cwire_feed_line  feed_line  vss 10f
-Cwire_node1      node1      vss 10f
-Cwire_node2      node2      vss 10f
-Cwire_middle     middle     vss 5f
-Cwire_middle_low middle_low vss 1f
-Cwire_node2_low  node2_low  vss 1f
-Cwire_charge1    charge1    vss 2f
-Cwire_charge2    charge2    vss 2f
-Cwire_lower      lower      vss 2f
-Cwire_out        out        vss 50f
 .ends hv_core_side
 
 * ============================================================================
@@ -129,11 +106,9 @@ Xside_n vdd vss vmid phase_a_n phase_b_n feed_n reset_n vcas outn hv_core_side
 
 * vcas hold
 Xhold   vcas vss  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-Xfloor  vdd  vcas vss hv_core_diode
+Xfloor  vdd  vcas hv_core_diode
 Xclamp  vmid vmid vcas vcas sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * 2 pF keeps the cascode gate-drain coupling of an output edge below 20 mV
 * clamp at Vmid plus one PMOS threshold
 
-* wire load
-Cwire_vcas vcas vss 50f
 .ends hv_core
