@@ -33,7 +33,7 @@ $(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py cells/fli
 LAYOUT   := build/hv_core
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT)/hv_core.gds
+layout: $(LAYOUT)/hv_core_sim.spice
 
 # Magic carries on after a Tcl error in batch mode, so its log is searched.
 $(LAYOUT)/hv_core.gds: layout/hv_core.tcl
@@ -41,6 +41,14 @@ $(LAYOUT)/hv_core.gds: layout/hv_core.tcl
 	mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hv_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@if grep -q "^Error" $(LAYOUT)/magic.log || [ ! -s $@ ]; then grep -A3 "^Error" $(LAYOUT)/magic.log; rm -f $@; exit 1; fi
+
+# The kit's pw2nd_11v0 stalls ngspice with its sidewall term or series
+# resistance, so the benches simulate the extraction with both set to 0. The
+# extraction itself runs with the configuration's own netlist switched off.
+$(LAYOUT)/hv_core_sim.spice: $(LAYOUT)/hv_core.gds cells/hv_core.spice scripts/junction_netlist.py
+	rm -f build/extracted/hv_core.spice
+	signoff extract signoff/hv_core.toml hv_core -D simulated=
+	$(PYTHON) scripts/junction_netlist.py build/extracted/hv_core.spice $@
 
 layout-image: $(LAYOUT)/hv_core.gds scripts/plot_layout.py
 	$(or $(PYTHON_EXE),python3) scripts/plot_layout.py $< doc/hv_core_layout.png

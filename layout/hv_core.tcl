@@ -20,7 +20,7 @@ set size(pair_cascode) {w 0.42 l 0.5}
 set size(top_switch)   {w 0.42 l 0.5}
 set size(mid_switch)   {w 0.42 l 8}
 set size(clamp)        {w 1    l 2}
-set size(junction)     {w 3    l 3}
+set size(junction)     {w 3.16 l 3.16}
 set size(cap1)         {w 45   l 45}
 set size(cap2)         {w 63   l 63}
 set size(hold)         {w 31   l 31}
