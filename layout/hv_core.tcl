@@ -5,7 +5,7 @@
 # ----------------------------------------------------------------------------
 # Device sizes
 # ----------------------------------------------------------------------------
-# Sizes follow cells/hv_core.spice; a size change there is one line here.
+# Sizes as in the schematic, one line each.
 set size(input_p)      {w 0.84 l 0.15}
 set size(input_n)      {w 0.42 l 0.15}
 set size(pull)         {w 3    l 0.5}
@@ -150,23 +150,21 @@ proc bounds {rects} {
 # touching rectangles merged into the bounds of each connected piece
 proc pieces {rects} {
     set groups {}
-    foreach r $rects {
-        lassign $r a b c d
-        set joined [list $r]
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set joined [list $rect]
         set rest {}
-        foreach g $groups {
+        foreach group $groups {
             set touch 0
-            foreach s $g {
-                lassign $s e f g2 h
-                if {$a <= $g2 && $e <= $c && $b <= $h && $f <= $d} {set touch 1; break}
+            foreach other $group {
+                lassign $other u1 v1 u2 v2
+                if {$x1 <= $u2 && $u1 <= $x2 && $y1 <= $v2 && $v1 <= $y2} {set touch 1; break}
             }
-            if {$touch} {set joined [concat $joined $g]} else {lappend rest $g}
+            if {$touch} {set joined [concat $joined $group]} else {lappend rest $group}
         }
         set groups [concat $rest [list $joined]]
     }
-    set result {}
-    foreach g $groups {lappend result [bounds $g]}
-    return $result
+    return [lmap group $groups {bounds $group}]
 }
 
 set metal1_layers {metal1 viali}
@@ -409,17 +407,16 @@ mim hold $size(hold)
 load hv_core_shifter -silent
 reset_routing
 
-set g $device_gap
 set right [row shifter 0 0 [list \
-    inn input_n $g  inp input_p $g  pull pull $g  pullb pull $g \
-    load load $g  loadb load $g  bn1 buffer_n1 $g  bp1 buffer_p1 $g \
-    bn2 buffer_n2 $g  bp2 buffer_p2 0]]
+    inn input_n $device_gap  inp input_p $device_gap  pull pull $device_gap \
+    pullb pull $device_gap  load load $device_gap  loadb load $device_gap \
+    bn1 buffer_n1 $device_gap  bp1 buffer_p1 $device_gap \
+    bn2 buffer_n2 $device_gap  bp2 buffer_p2 0]]
 lassign [row_span shifter] low high
 
 set bottom_nets {vdd vss vmid inb set level drive out}
 set top_nets    {in inb set level drive}
-set bottom_top [expr {$low - 0.5}]
-set bottom_base [expr {$bottom_top - [llength $bottom_nets] * $track_pitch}]
+set bottom_base [expr {$low - 0.5 - [llength $bottom_nets] * $track_pitch}]
 channel shifter.bottom $bottom_base $bottom_nets
 set shifter_top [channel shifter.top [expr {$high + 0.5}] $top_nets]
 
@@ -497,7 +494,6 @@ foreach {net first second lane} {
 }
 draw_channel shifter.bottom
 draw_channel shifter.top
-set outline(hv_core_shifter) [list 0 $bottom_base $right $shifter_edge]
 save hv_core_shifter
 
 # ============================================================================
@@ -527,14 +523,12 @@ set channel_one_base [expr {$shifter_edge + 1.0}]
 set channel_one_top [channel side.one $channel_one_base $channel_one_nets]
 
 set row_y [expr {$channel_one_top + 2.0 + $dnwell_half + 1.5}]
-set dg $diode_gap
-set sg $device_gap
 set row_right [row pump 2.0 $row_y [list \
-    din junction $dg  d12 junction $dg  dout junction $dg \
-    dc1 junction $dg  dc2 junction $dg  dc3 junction $group_gap \
-    cascode cascode $sg  switch switch $sg \
-    top_cascode pair_cascode $sg  top_switch top_switch $sg \
-    mid_cascode pair_cascode $sg  mid_switch mid_switch 0]]
+    din junction $diode_gap  d12 junction $diode_gap  dout junction $diode_gap \
+    dc1 junction $diode_gap  dc2 junction $diode_gap  dc3 junction $group_gap \
+    cascode cascode $device_gap  switch switch $device_gap \
+    top_cascode pair_cascode $device_gap  top_switch top_switch $device_gap \
+    mid_cascode pair_cascode $device_gap  mid_switch mid_switch 0]]
 lassign [row_span pump] low high
 set channel_two_top [channel side.two [expr {$high + 0.5}] {vcas reset}]
 
@@ -630,7 +624,6 @@ foreach net {phase_a phase_b feed out} {reach side.one $net $side_right}
 reach side.two reset $side_right
 draw_channel side.one
 draw_channel side.two
-set outline(hv_core_side) [list 0 $bottom_base $side_right [expr {$cap_y + 2 * 63}]]
 save hv_core_side
 
 # ============================================================================
@@ -676,26 +669,8 @@ set hold_x [expr {-($x1 + $x2) / 2.0}]
 set hold_y [expr {$cap_y - $y1}]
 place hold $hold_x $hold_y
 set at(hold) [list hold $hold_x $hold_y]
-set centre_x0 -15.0
-proc centre_plate {net plate where} {
-    lassign $::at(hold) cell px py
-    lassign $::plate($cell,bottom) bx1 by1 bx2 by2
-    lassign $::plate($cell,$plate) x1 y1 x2 y2
-    set ty [track_y side.one $net]
-    set edge [expr {$py + $by1}]
-    set x [free_x [expr {$px + $x1 + $where * ($x2 - $x1)}] $ty $edge]
-    via via2 $x $ty
-    if {$plate eq "bottom"} {
-        m3_run $x $ty [expr {$edge + 1.0}]
-    } else {
-        set landing [expr {$edge - 1.5}]
-        m3_run $x $ty $landing
-        via via3 $x $landing
-        vertical m4 $x $landing [expr {$py + $y1 + 2.0}] 1.0
-    }
-}
-centre_plate vss  bottom 0.2
-centre_plate vcas top    0.7
+plate_wire side.one vss  hold bottom 0.2
+plate_wire side.one vcas hold top    0.7
 
 # ports
 set i 0
