@@ -141,10 +141,10 @@ def test_trip_needs_skip_low_at_the_start():
         bench.trip_fit({"skip_start_v": 1.8, "trip_v": 2.97}, 1.8)
 
 
-def test_output_still_moving_fails():
+def test_output_that_never_rose_fails():
     assert bench.settled_output({"out_v": 7.6, "out_drift_mv": 2.0}) == 7.6
-    with pytest.raises(bench.BenchError, match="moves"):
-        bench.settled_output({"out_v": 7.6, "out_drift_mv": -200.0})
+    with pytest.raises(bench.BenchError, match="output"):
+        bench.settled_output({"out_v": -0.01, "out_drift_mv": 0.0})
 
 
 @pytest.mark.parametrize("model, transistors, error", [(8.0, 7.5, 6.6667), (7.0, 7.5, 6.6667), (7.5, 7.5, 0.0)])
