@@ -6,9 +6,9 @@ CONFIG   := signoff/gaylift_pump.toml
 KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ      := build/sequencer
-BENCHES  := drive modes reset idle hiz startup refloop midloop midpump clockdrv hvcore
+BENCHES  := drive modes model reset idle hiz startup refloop midloop midpump clockdrv hvcore
 
-.PHONY: all sequencer unit test signoff crossings offsets $(BENCHES) logic-bench logic-reset clean
+.PHONY: all sequencer unit test signoff crossings offsets model-sweeps $(BENCHES) logic-bench logic-reset clean
 
 all: sequencer
 
@@ -69,7 +69,7 @@ test: all unit signoff
 
 # One bench at the typical corner, nominal sample only, e.g. make drive
 $(BENCHES): all
-	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take 10 to 20 CPU minutes, the others 2 or less"
+	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take 10 to 20 CPU minutes, model about 4, the others 2 or less"
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
@@ -84,6 +84,11 @@ crossings: all
 offsets: all
 	signoff sim $(CONFIG) drive --corner ss_cold,ff_hot --samples 0 --at drive_delay=$(OFFSETS) --out build/offsets/drive
 	signoff sim $(CONFIG) reset --corner ss_cold,ff_hot --samples 0 --at reset_delay=$(OFFSETS) --out build/offsets/reset
+
+# Model alone over supply, temperature, load and reservoir, recorded in doc/model.rst
+model-sweeps:
+	mkdir -p build/model
+	$(PYTHON) model/sweeps.py | tee build/model/sweeps.rst
 
 clean:
 	rm -rf build

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import pump  # noqa: E402
+import sweeps  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Reference design figures
@@ -240,3 +241,37 @@ def test_weaker_mid_pump_lowers_the_output():
 
 def test_larger_reservoir_lowers_the_ripple():
     assert pump.predict(pump.with_changes(TT, reservoir=1e-9)).vmid_ripple < pump.predict(TT).vmid_ripple
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+def test_typical_conditions_keep_the_typical_fit():
+    moved = sweeps.at_conditions(1.80, 27.0)
+    assert moved.mid_open == pytest.approx(sweeps.TYPICAL.mid_open)
+    assert (moved.trip, moved.diode_drop, moved.alpha) == pytest.approx(
+        (sweeps.TYPICAL.trip, sweeps.TYPICAL.diode_drop, sweeps.TYPICAL.alpha))
+
+
+def test_supply_moves_the_mid_pump_by_its_stage_count():
+    low, high = sweeps.at_conditions(1.70, 27.0), sweeps.at_conditions(1.90, 27.0)
+    assert high.mid_open - low.mid_open == pytest.approx(0.2 * (sweeps.MID_STAGES + 1))
+
+
+def test_heat_lowers_the_junction_drop():
+    cold, hot = sweeps.at_conditions(1.80, -40.0), sweeps.at_conditions(1.80, 85.0)
+    assert hot.diode_drop < cold.diode_drop
+    assert cold.diode_drop - hot.diode_drop == pytest.approx(0.2, abs=0.005)
+
+
+def test_verdict_names_each_miss():
+    low = pump.Prediction(step=0.1, vmid_peak=3.4, vmid_ripple=0.1, voh=5.9, high_resistance=250e3,
+                          tau=8e-6, t_over_tau=12.5, fundamental=6.5)
+    assert sweeps.verdict(low) == "missed: level, T/tau, fundamental, Vmid"
+    assert sweeps.verdict(pump.predict(TT)) == "met"
+
+
+def test_table_columns_line_up():
+    lines = sweeps.table(["A", "Long name"], [["1", "2"], ["333", "4"]]).splitlines()
+    assert lines[0] == lines[2] == lines[-1] == "===  ========="
+    assert lines[3] == "1    2"

@@ -84,14 +84,15 @@ The two commands are these:
 
 `make` synthesises the sequencer with Yosys to sky130_fd_sc_hd cells and writes
 its SPICE netlist to build/sequencer/ (generated, never committed). Every bench
-can be run alone as `make BENCH` (drive, modes, reset, idle, hiz, startup,
-refloop, midloop, midpump, clockdrv, hvcore). The whole-macro benches take
+can be run alone as `make BENCH` (drive, modes, model, reset, idle, hiz,
+startup, refloop, midloop, midpump, clockdrv, hvcore). The whole-macro benches take
 several CPU minutes each (section 5). `make logic-bench`, `make logic-reset`
 and `make logic-flow` run the sequencer's Icarus testbench, its reset test and
 the stock OpenROAD flow. `make crossings` and `make offsets` run the records
 kept outside CI (doc/crossings.rst): the block benches at the specification's
 crossings, and the drive and reset benches with their edge stepped over one
-clock period.
+clock period. `make model-sweeps` runs the Python model alone over supply,
+temperature, load and reservoir size (doc/model.rst).
 
 ## 4. Sign-off
 
@@ -117,8 +118,10 @@ series capacitors' middle nodes are returned to ground at every reset, and the
 sequencer's power-down acts without the clock. The sequencer's flip-flops are
 simulated with the project's own flip-flop netlists (cells/flip_flop.spice),
 because the kit's flip-flop netlists carry no junction areas and changed state
-between clock edges in the whole macro. The Python model, the drawn core and
-the crossing runs are still to come, and signoff/pending lists every open item
+between clock edges in the whole macro. The Python model, fitted to block
+runs at each corner, predicts the settled output within 2.6 to 3.6 % of a
+whole-macro run at the four corners (doc/model.rst). The drawn core and the
+drive bench's crossing runs are still to come, and signoff/pending lists every open item
 with its best figure.
 
 The sign-off run of section 2 printed the figures below, which have no rows of
