@@ -182,8 +182,8 @@ in Vmid's skipping pattern, whose period is about 20 us at ff_hot, by about
 2 %. The bench prints this rise as transistor_drift_mv and does not fail on
 it.
 
-The CPU time of one bench run is 3.4 to 4.7 minutes, of which the whole-macro
-run takes 2.7 to 3.6 minutes (tt 2.9).
+The CPU time of one bench run is 3.2 to 4.7 minutes, of which the whole-macro
+run takes 2.6 to 3.6 minutes (tt 2.6, ff_cold 3.6).
 
 4. Records beyond CI
 ====================
