@@ -275,5 +275,7 @@ The fault tests/faults/mid_pump_standard_diode.patch draws the mid pump's
 output diode as a standard 5 V NMOS (nfet_g5v0d10v5) in place of the native
 one. The project's row mid_pump_headroom holds the fitted open-circuit level
 at 3.5 V or more at ss_cold, where the clean design gives 3.845 V. With the
-fault the level falls to 3.203 V, and ``signoff run signoff/gaylift_pump.toml
---only faults`` reports the row missed at ss_cold.
+fault the level falls to 3.203 V. In ``signoff run signoff/gaylift_pump.toml
+--only faults -j 3`` the fault's own run reported the row missed at ss_cold,
+in 192 s. The check's clean run of every row, the 16 drive samples included,
+was not completed, so the faults check's own verdict has not been seen.
