@@ -86,13 +86,17 @@ xbdiode  sink_g   sink_g   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0
 * tap on the output side, so comp_out falls when vmid is above its level
 xpa      comp_out tap      tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb      amp_d    vref     tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_d  amp_d    amp_d    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_o  comp_out amp_d    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The loads are lvt because a regular 1/2 um PMOS needs 1.14 V of Vsg at
+* ss_cold, which left the input pair 17 mV of drain headroom and the
+* comparator about 1.8 us late. The lvt loads need 0.72 V there.
+xload_d  amp_d    amp_d    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_o  comp_out amp_d    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail    tail     sink_g   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.4 uA tail
 
-* second stage, balanced against one branch of the preamplifier
-xgain    high_d   comp_out vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second stage, lvt like the loads so it stays balanced against one branch
+xgain    high_d   comp_out vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink    high_d   sink_g   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
