@@ -44,9 +44,9 @@ xskip_buf      skip_in      0 0 vbench vbench skip         sky130_fd_sc_hd__buf_
 * ----------------------------------------------------------------------------
 * Block under test and its loads
 * ----------------------------------------------------------------------------
-xdriver vdd 0 clk clock_enable skip run_p run_n phi1 phi2
-+ phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
-xpump   vpump 0 phi1 phi2 precharge vmid mid_pump
+xdriver vdd 0 clk clock_enable skip skip run_p run_n
++ phi1 phi2 phi1_shifted phi2_shifted phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
+xpump   vpump 0 phi1 phi2 phi1_shifted phi2_shifted precharge vmid mid_pump
 rload   vmid 0 25k
 
 * level-shifter input gates, about 50 fF each
@@ -60,7 +60,7 @@ xgate_fn 0 feed_n    0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-.save v(phi1) v(phi2) v(phase_a_p) v(phase_b_p) v(phase_a_n) v(phase_b_n)
+.save v(phi1) v(phi2) v(phi1_shifted) v(phi2_shifted) v(phase_a_p) v(phase_b_p) v(phase_a_n) v(phase_b_n)
 + v(feed_p) v(feed_n) v(run_p) v(run_n) v(skip) v(clock_enable) i(vsupply)
 .tran 10n {t_stop}
 
@@ -69,13 +69,15 @@ xgate_fn 0 feed_n    0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9
 .meas tran idle_na   param='-idle_a * 1e9'
 .meas tran idle_phi1 max v(phi1)      from=1.5u to={t_on}
 .meas tran idle_phi2 max v(phi2)      from=1.5u to={t_on}
+.meas tran idle_phi3 max v(phi1_shifted) from=1.5u to={t_on}
+.meas tran idle_phi4 max v(phi2_shifted) from=1.5u to={t_on}
 .meas tran idle_a_p  max v(phase_a_p) from=1.5u to={t_on}
 .meas tran idle_b_p  max v(phase_b_p) from=1.5u to={t_on}
 .meas tran idle_a_n  max v(phase_a_n) from=1.5u to={t_on}
 .meas tran idle_b_n  max v(phase_b_n) from=1.5u to={t_on}
 .meas tran idle_f_p  max v(feed_p)    from=1.5u to={t_on}
 .meas tran idle_f_n  max v(feed_n)    from=1.5u to={t_on}
-.meas tran idle_output_v param='max(max(max(idle_phi1, idle_phi2), max(idle_a_p, idle_b_p)), max(max(idle_a_n, idle_b_n), max(idle_f_p, idle_f_n)))'
+.meas tran idle_output_v param='max(max(max(max(idle_phi1, idle_phi2), max(idle_phi3, idle_phi4)), max(idle_a_p, idle_b_p)), max(max(idle_a_n, idle_b_n), max(idle_f_p, idle_f_n)))'
 
 * first phase line and feed line after each restart
 .meas tran b_p1     when v(phase_b_p)={vdd/2} rise=1 td=5.2u
@@ -105,16 +107,21 @@ xgate_fn 0 feed_n    0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9
 * non-overlap gaps at half swing, clk rising at 6.6 us and falling at 6.85 us
 .meas tran gap_21   trig v(phi2)      val={vdd/2} fall=1 td=6.5u  targ v(phi1)      val={vdd/2} rise=1 td=6.5u
 .meas tran gap_12   trig v(phi1)      val={vdd/2} fall=1 td=6.75u targ v(phi2)      val={vdd/2} rise=1 td=6.75u
+.meas tran gap_43   trig v(phi2_shifted) val={vdd/2} fall=1 td=6.75u targ v(phi1_shifted) val={vdd/2} rise=1 td=6.75u
+.meas tran gap_34   trig v(phi1_shifted) val={vdd/2} fall=1 td=6.5u  targ v(phi2_shifted) val={vdd/2} rise=1 td=6.5u
 .meas tran gap_ba_p trig v(phase_b_p) val={vdd/2} fall=1 td=6.5u  targ v(phase_a_p) val={vdd/2} rise=1 td=6.5u
 .meas tran gap_ab_p trig v(phase_a_p) val={vdd/2} fall=1 td=6.75u targ v(phase_b_p) val={vdd/2} rise=1 td=6.75u
 .meas tran gap_ba_n trig v(phase_b_n) val={vdd/2} fall=1 td=6.5u  targ v(phase_a_n) val={vdd/2} rise=1 td=6.5u
 .meas tran gap_ab_n trig v(phase_a_n) val={vdd/2} fall=1 td=6.75u targ v(phase_b_n) val={vdd/2} rise=1 td=6.75u
-.meas tran gap_ns   param='1e9 * min(min(min(gap_21, gap_12), min(gap_ba_p, gap_ab_p)), min(gap_ba_n, gap_ab_n))'
+.meas tran gap_ns   param='1e9 * min(min(min(min(gap_21, gap_12), min(gap_43, gap_34)), min(gap_ba_p, gap_ab_p)), min(gap_ba_n, gap_ab_n))'
 
 * skipping: skip rises at 7.95 us during a phase 2 and falls at 9.2 us during
 * a phase 1. The phase 2 under way must end whole, the cycles from 8.1 to
 * 9.6 us must be dropped, and the first plate pulse after 9.6 us must be whole,
-* each within 2 ns of the plate pulses of an undisturbed cycle.
+* each within 2 ns of the plate pulses of an undisturbed cycle. The same skip
+* drives skip_shifted, whose half takes it when phase 1 falls, so that half
+* ends its cycle whole at 8.35 us, drops the cycles from 8.35 to 9.35 us and
+* starts again whole at 9.35 us.
 .meas tran normal_phi1 trig v(phi1) val={vdd/2} rise=1 td=6.5u  targ v(phi1) val={vdd/2} fall=1 td=6.5u
 .meas tran normal_phi2 trig v(phi2) val={vdd/2} rise=1 td=6.7u  targ v(phi2) val={vdd/2} fall=1 td=6.7u
 .meas tran last_phi2   trig v(phi2) val={vdd/2} rise=1 td=7.8u  targ v(phi2) val={vdd/2} fall=1 td=7.8u
@@ -122,9 +129,16 @@ xgate_fn 0 feed_n    0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9
 .meas tran drop_phi2   max v(phi2) from=8.15u to=9.55u
 .meas tran next_rise   when v(phi1)={vdd/2} rise=1 td=9.2u
 .meas tran next_phi1   trig v(phi1) val={vdd/2} rise=1 td=9.2u  targ v(phi1) val={vdd/2} fall=1 td=9.2u
-.meas tran pulse_error_ns param='1e9 * max(abs(last_phi2 - normal_phi2), abs(next_phi1 - normal_phi1))'
-.meas tran dropped_v   param='max(drop_phi1, drop_phi2)'
-.meas tran skip_whole  param='(pulse_error_ns < 2) && (dropped_v < 0.1) && (next_rise > 9.55u) ? 1 : 0'
+.meas tran normal_phi3 trig v(phi1_shifted) val={vdd/2} rise=1 td=6.7u  targ v(phi1_shifted) val={vdd/2} fall=1 td=6.7u
+.meas tran normal_phi4 trig v(phi2_shifted) val={vdd/2} rise=1 td=6.5u  targ v(phi2_shifted) val={vdd/2} fall=1 td=6.5u
+.meas tran last_phi4   trig v(phi2_shifted) val={vdd/2} rise=1 td=8.0u  targ v(phi2_shifted) val={vdd/2} fall=1 td=8.0u
+.meas tran drop_phi3   max v(phi1_shifted) from=8.4u to=9.3u
+.meas tran drop_phi4   max v(phi2_shifted) from=8.4u to=9.3u
+.meas tran next_rise3  when v(phi1_shifted)={vdd/2} rise=1 td=8.4u
+.meas tran next_phi3   trig v(phi1_shifted) val={vdd/2} rise=1 td=8.4u  targ v(phi1_shifted) val={vdd/2} fall=1 td=8.4u
+.meas tran pulse_error_ns param='1e9 * max(max(abs(last_phi2 - normal_phi2), abs(next_phi1 - normal_phi1)), max(abs(last_phi4 - normal_phi4), abs(next_phi3 - normal_phi3)))'
+.meas tran dropped_v   param='max(max(drop_phi1, drop_phi2), max(drop_phi3, drop_phi4))'
+.meas tran skip_whole  param='(pulse_error_ns < 2) && (dropped_v < 0.1) && (next_rise > 9.55u) && (next_rise3 > 9.3u) ? 1 : 0'
 
 * plate level while running
 .meas tran phi1_high_v max v(phi1) from=6u to=7u

@@ -35,10 +35,10 @@ xlow_buffer       vss          vss vss vbench vbench held_low  sky130_fd_sc_hd__
 * A zero-volt source splits the reference and regulator supply from the rest.
 vsense_regulator vdd vdd_regulator 0
 xreference vdd_regulator vss enable vref bias reference
-xregulator vdd_regulator vss clk enable vref bias vmid skip mid_regulator
-xdriver    vdd vss clk enable skip held_low held_low phi1 phi2
-+ phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
-xpump      vdd vss phi1 phi2 precharge vmid mid_pump
+xregulator vdd_regulator vss clk enable vref bias vmid skip skip_shifted mid_regulator
+xdriver    vdd vss clk enable skip skip_shifted held_low held_low
++ phi1 phi2 phi1_shifted phi2_shifted phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
+xpump      vdd vss phi1 phi2 phi1_shifted phi2_shifted precharge vmid mid_pump
 
 * ----------------------------------------------------------------------------
 * Load

@@ -9,13 +9,13 @@ midpump: mid pump clocked by the clock driver at full strength
 * Settings
 * ----------------------------------------------------------------------------
 * bottom_c repeats the pump's bottom-plate estimate, and stage_c is one stage
-* of 55 MIM cells at the corner's capacitance.
+* of a half pump, 28 MIM cells at the corner's capacitance.
 .param period   = 500n
 .param t_stop   = 30u
 .param t_window = 4u
 .param load     = 100u
-.param bottom_c = 1.0p
-.param stage_c  = {55 * sw_cap_mim_ca * (30 + sw_cap_mim_dw * 1e6)**2}
+.param bottom_c = 0.5p
+.param stage_c  = {28 * sw_cap_mim_ca * (30 + sw_cap_mim_dw * 1e6)**2}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -43,15 +43,15 @@ xlow_buf       0            0 0 vbench vbench held_low     sky130_fd_sc_hd__buf_
 * ----------------------------------------------------------------------------
 * Blocks under test
 * ----------------------------------------------------------------------------
-xdriver vdd 0 clk clock_enable held_low held_low held_low phi1 phi2
-+ phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
-xpump   vpump 0 phi1 phi2 precharge vmid mid_pump
+xdriver vdd 0 clk clock_enable held_low held_low held_low held_low
++ phi1 phi2 phi1_shifted phi2_shifted phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
+xpump   vpump 0 phi1 phi2 phi1_shifted phi2_shifted precharge vmid mid_pump
 iload   vmid 0 {load}
 
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-.save v(vmid) v(xdriver.vdrive) v(phi1) v(phi2) i(vsupply) i(vpump)
+.save v(vmid) v(xdriver.vdrive) v(phi1) v(phi2) v(phi1_shifted) v(phi2_shifted) i(vsupply) i(vpump)
 .tran 10n {t_stop}
 
 .meas tran vdrive_v      avg v(xdriver.vdrive) from={t_stop - t_window} to={t_stop}
@@ -66,10 +66,14 @@ iload   vmid 0 {load}
 .meas tran phi1_low      min v(phi1)           from={t_stop - t_window} to={t_stop}
 .meas tran phi2_high     max v(phi2)           from={t_stop - t_window} to={t_stop}
 .meas tran phi2_low      min v(phi2)           from={t_stop - t_window} to={t_stop}
+.meas tran phi3_high     max v(phi1_shifted)   from={t_stop - t_window} to={t_stop}
+.meas tran phi3_low      min v(phi1_shifted)   from={t_stop - t_window} to={t_stop}
+.meas tran phi4_high     max v(phi2_shifted)   from={t_stop - t_window} to={t_stop}
+.meas tran phi4_low      min v(phi2_shifted)   from={t_stop - t_window} to={t_stop}
 .meas tran driver_ua     param='-driver_a * 1e6'
 .meas tran input_ua      param='-input_a * 1e6'
 .meas tran supply_ua     param='driver_ua + input_ua'
 .meas tran supply_ratio  param='supply_ua / (load * 1e6)'
-.meas tran bottom_plate_ua  param='bottom_c * (2 * (phi1_high - phi1_low) + (phi2_high - phi2_low)) / period * 1e6'
+.meas tran bottom_plate_ua  param='bottom_c * (2 * (phi1_high - phi1_low) + (phi2_high - phi2_low) + 2 * (phi3_high - phi3_low) + (phi4_high - phi4_low)) / period * 1e6'
 .meas tran bottom_plate_pct param='100 * bottom_c / stage_c'
 .end

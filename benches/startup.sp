@@ -28,7 +28,7 @@ rvmid vmid_in vmid 1
 * A zero-volt source reads the supply of the two blocks apart from the buffers.
 vsense vdd vdd_block 0
 xreference vdd_block vss enable vref bias reference
-xregulator vdd_block vss clk enable vref bias vmid skip mid_regulator
+xregulator vdd_block vss clk enable vref bias vmid skip skip_shifted mid_regulator
 
 * ----------------------------------------------------------------------------
 * Settling and power-down current

@@ -57,7 +57,8 @@ cw3   s3 vss 20f
 * ----------------------------------------------------------------------------
 * Clock driver
 * ----------------------------------------------------------------------------
-.subckt clock_driver vdd vss clk clock_enable skip run_p run_n phi1 phi2
+.subckt clock_driver vdd vss clk clock_enable skip skip_shifted run_p run_n
++ phi1 phi2 phi1_shifted phi2_shifted
 + phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n
 
 * clock gate
@@ -85,6 +86,13 @@ xskip     ck2_b skip clock_enable skipping vdd vss flip_flop_set
 xstop1    ck1_b skipping              vss vss vdd vdd drive1      sky130_fd_sc_hd__nor2_1
 xstop2    ck2_b skipping              vss vss vdd vdd drive2      sky130_fd_sc_hd__nor2_1
 
+* shifted half
+* Its cycle is phase 2 then phase 1, so skip_shifted is taken when phase 1
+* falls and a cycle of this half is also run or dropped whole.
+xskip_shifted ck1_b skip_shifted clock_enable skipping_shifted vdd vss flip_flop_set
+xstop1_shifted ck2_b skipping_shifted vss vss vdd vdd drive1_shifted sky130_fd_sc_hd__nor2_1
+xstop2_shifted ck1_b skipping_shifted vss vss vdd vdd drive2_shifted sky130_fd_sc_hd__nor2_1
+
 * gated rail
 * 200 um hvt header: the rail droops by at most 0.2 V at a plate edge, and
 * the header leaks about 1 nA at ff_hot
@@ -92,10 +100,14 @@ xheader   vdrive enable_b vdd vdd     sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=
 xdecap    vss vdrive vss vss          sky130_fd_pr__nfet_01v8     w=10 l=10   m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdrain    vdrive enable_b vss vss     sky130_fd_pr__nfet_01v8     w=1  l=0.15      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* plate drivers, phi1 carries stages 1 and 3
-xplate1a  drive1 phi1 vdrive vss enable_b clock_driver_plate
-xplate1b  drive1 phi1 vdrive vss enable_b clock_driver_plate
-xplate2   drive2 phi2 vdrive vss enable_b clock_driver_plate
+* plate drivers
+* Each odd plate line carries stages 1 and 3 of its half, 102 pF, and each
+* even line one 51 pF stage. The even lines keep the full driver, whose extra
+* gate charge is under 0.1 uA at the skipping duty.
+xplate1          drive1         phi1         vdrive vss enable_b clock_driver_plate
+xplate2          drive2         phi2         vdrive vss enable_b clock_driver_plate
+xplate1_shifted  drive1_shifted phi1_shifted vdrive vss enable_b clock_driver_plate
+xplate2_shifted  drive2_shifted phi2_shifted vdrive vss enable_b clock_driver_plate
 
 * run capture
 * Run is taken when phase 1 falls, so a restart raises the feed line first and
@@ -117,9 +129,13 @@ xfeed_n   running_n                   vss vss vdd vdd feed_n      sky130_fd_sc_h
 cw_clk    clk_gated vss 5f
 cw_ck1    ck1       vss 20f
 cw_ck2    ck2       vss 20f
-cw_drive1 drive1    vss 10f
+cw_drive1 drive1    vss 5f
 cw_drive2 drive2    vss 5f
+cw_drive3 drive1_shifted vss 5f
+cw_drive4 drive2_shifted vss 5f
 cw_vdrive vdrive    vss 100f
 cw_phi1   phi1      vss 50f
 cw_phi2   phi2      vss 50f
+cw_phi3   phi1_shifted vss 50f
+cw_phi4   phi2_shifted vss 50f
 .ends clock_driver

@@ -1,5 +1,5 @@
 * ============================================================================
-* flip_flop.spice  -  flip-flops with asynchronous reset or set
+* flip_flop.spice  -  flip-flops and a latch with asynchronous reset or set
 * ============================================================================
 * The kit's flip-flops carry no junction areas, so their storage nodes hold
 * less charge than the simulator's charge tolerance, and a long time step can
@@ -88,3 +88,35 @@ cw6  s1     vss 20f
 cw7  sf     vss 20f
 cw8  q      vss 20f
 .ends flip_flop_set
+
+.subckt latch_set gate d set_b q vdd vss
+* gate and control inverters
+xgate_n gateb  gate   vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgate_p gateb  gate   vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xctl_n  ctl_i  set_b  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xctl_p  ctl_i  set_b  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* latch, open while gate is low
+xtg1_n  m1     gateb  d     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg1_p  m1     gate   d     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2_n1  m2     m1     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2_n2  m2     ctl_i  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2_p1  m2     m1     m2_s  vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2_p2  m2_s   ctl_i  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmf_n   mf     m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf_p   mf     m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtg2_n  m1     gate   mf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg2_p  m1     gateb  mf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* output
+xq_n    q      m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq_p    q      m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wire load
+cw1  gateb  vss 2f
+cw2  ctl_i  vss 20f
+cw3  m1     vss 20f
+cw4  m2     vss 20f
+cw5  mf     vss 20f
+cw6  q      vss 20f
+.ends latch_set

@@ -16,12 +16,13 @@ xsequencer vdd vss clk power_down hiz drive clock_enable reference_enable precha
 
 * Reference and Vmid skip control
 xreference vdd vss reference_enable vref bias reference
-xregulator vdd vss clk reference_enable vref bias vmid skip mid_regulator
+xregulator vdd vss clk reference_enable vref bias vmid skip skip_shifted mid_regulator
 
 * Clocks and mid pump
-xclock     vdd vss clk clock_enable skip run_p run_n phi1 phi2
+xclock     vdd vss clk clock_enable skip skip_shifted run_p run_n
++          phi1 phi2 phi1_shifted phi2_shifted
 +          phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
-xmid       vdd vss phi1 phi2 precharge vmid mid_pump
+xmid       vdd vss phi1 phi2 phi1_shifted phi2_shifted precharge vmid mid_pump
 
 * High-voltage core
 xcore      vdd vss vmid phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n

@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * Regulator
 * ----------------------------------------------------------------------------
-.subckt mid_regulator vdd vss clk enable vref bias vmid skip
+.subckt mid_regulator vdd vss clk enable vref bias vmid skip skip_shifted
 
 * ----------------------------------------------------------------------------
 * Enable inverter
@@ -108,14 +108,21 @@ xlow_n   vref_low vref     vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=1  ad=0
 xlow_p   vref_low vref     vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=20 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
-* Skip latch
+* Skip latches
 * ----------------------------------------------------------------------------
-* Sampled on the falling clk edge, after the plate that feeds vmid has risen,
-* and set in power-down. skip is also forced while vref is low, so a reference
+* Each half's decision follows the comparator while the other half's odd
+* plate is high and is held from the clk edge that ends that phase, so it
+* sees the other half's last packet. skip is held from the rising clk edge
+* and taken by the clock driver when phase 2 falls, a few gate delays later;
+* skip_shifted likewise from the falling edge. Both latches are set in
+* power-down, and both outputs are forced while vref is low, so a reference
 * that has not started stops the pump.
-xclock   clk enable               vss vss vdd vdd clock_n  sky130_fd_sc_hd__nand2_1
-xlatch   clock_n high_d enable decision vdd vss flip_flop_set
-xskip    decision vref_low        vss vss vdd vdd skip     sky130_fd_sc_hd__or2_1
+xclock         clk enable vss vss vdd vdd clock_n sky130_fd_sc_hd__nand2_1
+xclock_shifted clk enable vss vss vdd vdd clock_p sky130_fd_sc_hd__and2_1
+xlatch         clock_p high_d enable decision         vdd vss latch_set
+xlatch_shifted clock_n high_d enable decision_shifted vdd vss latch_set
+xskip          decision         vref_low vss vss vdd vdd skip         sky130_fd_sc_hd__or2_1
+xskip_shifted  decision_shifted vref_low vss vss vdd vdd skip_shifted sky130_fd_sc_hd__or2_1
 
 * ----------------------------------------------------------------------------
 * Power-down
