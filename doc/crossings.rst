@@ -47,20 +47,24 @@ The figures are given in the table below.
      - 86.1
    * - midloop.vmid_v, V
      - 3.017
-     - 3.055
+     - 3.006 (3.055 before)
      - 3.055
    * - midloop.vmid_max_v, V
      - 3.075
-     - 3.087
+     - 3.034 (3.087 before)
      - 3.147
    * - midloop.vmid_ripple_v, V
      - 0.168
-     - 0.207
+     - 0.060 (0.207 before)
      - 0.190
    * - midloop.overshoot_pct (at most 25)
      - 19.5
-     - 25.6
+     - 0 (25.6 before)
      - 0
+   * - midloop.lift_us, us
+     -
+     - 9.76 (no value before)
+     -
    * - midpump.vmid_v at 100 uA, V
      - 2.74
      - 2.38
@@ -106,14 +110,18 @@ The figures are given in the table below.
      - 8.81
      - 8.81
 
-Two results need work. At ss_passives_low the midloop overshoot reads
-25.6 %, just over its limit, for the same reason as at ss_cold (the slow beat
-of the skip pattern, doc/failures). In the same run the lift after the 1 us
+At ss_passives_low the midloop overshoot first read 25.6 %, just over its
+limit, for the same reason as at ss_cold, and the lift after the 1 us
 power-down did not reach 2.9 V within the 10 us left in the run, so the
-bench's lift_us gave no value. The mid pump is weakest there, and it holds
-only 2.38 V at 100 uA on the midpump bench, so the whole macro's drive bench
-should be run at this corner before the corners count as closed. Both stay in
-signoff/pending.
+bench's lift_us gave no value. After the comparator's loads became lvt and the
+mid pump became two interleaved halves (doc/failures), midloop alone was run
+again at this crossing with ``signoff sim crossings/crossings.toml midloop
+--corner ss_passives_low --samples 0``, which gave the figures of that column
+above, the earlier ones in parentheses: 0 % overshoot, 0.060 V of ripple and
+a lift of 9.76 us. The other columns and benches are from the earlier run. The mid pump is weakest at
+this crossing, and it held only 2.38 V at 100 uA on the midpump bench in the
+earlier run, so the whole macro's drive bench should be run there before the
+corners count as closed (signoff/pending).
 
 2. Drive edge offsets
 =====================

@@ -238,6 +238,9 @@ section 3 says where that is kept.
      - serious
      - Overshoot read from Vmid averaged over a sliding 4 us window, the dip
        counted from the level before the step, the ripple printed beside it.
+       The comparator's loads are lvt, so it keeps its gain at ss_cold, and
+       the mid pump is two interleaved halves, each skipped on its own
+       decision, so that a 4 us window holds several packets.
      - midloop at every corner
    * - G5
      - power_down touching the release flag either pulls a held electrode
@@ -280,4 +283,7 @@ following.
 * F10: logic_bench found no mismatch with the model, which counts 8 cycles.
 * F11: the clockdrv and hvcore benches were run at ss_cold outside CI.
 * G4: midloop.overshoot_pct met at tt, ff_cold and ff_hot, and read 38.7 %
-  at ss_cold (signoff/pending).
+  at ss_cold. With the lvt comparator loads and the interleaved halves it
+  read 0 to 4.7 % at the four corners (signoff sim, schematic, outside CI),
+  and 0 to 7.0 % with the load step moved over four offsets
+  (doc/failures/overshoot_reads_skip_beat.rst).

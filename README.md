@@ -4,7 +4,9 @@ gaylift_pump is a hard macro for a SKY130 microcontroller that drives a
 differential high-voltage square wave onto the two electrodes of an
 electrostatic MEMS resonator. A first Dickson pump lifts the 1.62 to 1.98 V
 supply to a mid voltage Vmid of 3.0 V, regulated by skipping whole mid-pump
-cycles while a clocked comparator finds Vmid above its set point. Level
+cycles while a clocked comparator finds Vmid above its set point. The mid pump
+is two equal halves clocked half a period apart, each skipped on its own
+decision, so one packet moves Vmid by at most 0.1 V. Level
 shifters powered from Vmid swing the plates of a second Dickson pump for each side, so each output
 settles near Vmid (1 + 2 alpha) - 3 Vd, 7 to 8 V, into 10 pF at a 10 kHz drive.
 Each output is pulled to ground by a stacked, non-floating NMOS switch while
@@ -18,9 +20,9 @@ The signal flow is shown below.
 
 ```
  power_down, hiz, drive --> sequencer --> enables, run_p/n, reset_p/n, precharge, ready
- clk --------------------> clock_driver --phi1/phi2 on gated VDD, skipped--> mid_pump --vmid--> hv_core
+ clk --------------------> clock_driver --two plate pairs on gated VDD, each skipped--> mid_pump (two halves) --vmid--> hv_core
                                 |  '- phase and feed lines p/n (1.8 V) -------------------> hv_core
- reference --vref--> mid_regulator (divider, comparator, latch) --skip--> clock_driver
+ reference --vref--> mid_regulator (divider, comparator, two latches) --skip, skip_shifted--> clock_driver
  hv_core: per side, level shifters -> high pump -> outp/outn, stacked reset switch, vcas hold
 ```
 
