@@ -118,3 +118,9 @@ At 100 uA the midpump bench held vmid at 3.27 V at tt and 2.63 V at ss_cold
 bench ran or dropped every cycle of both halves whole (skip_whole 1, gap
 29.1 ns at tt and 61.3 ns at ss_cold). idle.supply_na at ff_hot was 38.3 nA
 (36.9 nA in the CI run).
+
+The drive bench at ff_hot took 751 s of CPU time against 606 s for the tree
+before the change, both run side by side on the same machine, with 52,622
+against 52,004 accepted time points, so the interleaved pump costs about 24 %
+more CPU time for each time point. Its supply current there was 63.7 uA
+against 57.2 uA. Both stay open (signoff/pending, drive_cpu_time).
