@@ -52,10 +52,10 @@ bcosine  fcos     0      v=(v(outp)-v(outn))*cos(2*3.14159265358979*1e4*(time-60
 +      v(ready) v(vlogic) v(power_down) v(hiz) v(drive) v(xdut.skip)
 +      v(xdut.reset_p) v(xdut.reset_n) v(xdut.run_p) v(xdut.run_n)
 +      v(xdut.precharge) v(xdut.clock_enable) v(xdut.vref) v(xdut.phi1) v(xdut.phi2)
-+      v(xdut.xcore.xside_p.node1) v(xdut.xcore.xside_p.node2)
-+      v(xdut.xcore.xside_n.node1) v(xdut.xcore.xside_n.node2)
-+      v(xdut.xcore.xside_p.plate_a) v(xdut.xcore.xside_p.plate_b)
-+      v(xdut.xcore.xside_n.plate_a) v(xdut.xcore.xside_n.plate_b)
++      v(xdut.xcore.xside_p_node1) v(xdut.xcore.xside_p_node2)
++      v(xdut.xcore.xside_n_node1) v(xdut.xcore.xside_n_node2)
++      v(xdut.xcore.xside_p_plate_a) v(xdut.xcore.xside_p_plate_b)
++      v(xdut.xcore.xside_n_plate_a) v(xdut.xcore.xside_n_plate_b)
 .tran 50n 160u uic
 
 .control
@@ -124,10 +124,10 @@ let vmid_ripple_v = max(vmid_top_n - vmid_bottom_n, vmid_top_p - vmid_bottom_p)
 * ----------------------------------------------------------------------------
 * High-pump nodes and cascode, from wake-up on
 * ----------------------------------------------------------------------------
-meas tran node1p_min min v(xdut.xcore.xside_p.node1) from=10u to=160u
-meas tran node2p_min min v(xdut.xcore.xside_p.node2) from=10u to=160u
-meas tran node1n_min min v(xdut.xcore.xside_n.node1) from=10u to=160u
-meas tran node2n_min min v(xdut.xcore.xside_n.node2) from=10u to=160u
+meas tran node1p_min min v(xdut.xcore.xside_p_node1) from=10u to=160u
+meas tran node2p_min min v(xdut.xcore.xside_p_node2) from=10u to=160u
+meas tran node1n_min min v(xdut.xcore.xside_n_node1) from=10u to=160u
+meas tran node2n_min min v(xdut.xcore.xside_n_node2) from=10u to=160u
 let node_min_v = min(min(node1p_min, node2p_min), min(node1n_min, node2n_min))
 let cascode_gap_p = v(outp) - v(xdut.xcore.vcas)
 let cascode_gap_n = v(outn) - v(xdut.xcore.vcas)

@@ -61,7 +61,7 @@ vholdon  hold_on  0      pwl(0 0 66u 0 66.1u 1 99u 1 99.1u 0)
 * ----------------------------------------------------------------------------
 * The middle node of each series pair starts 1 V off its split, one side up
 * and the other down.
-.ic v(xdut.xcore.xside_p.middle)=1 v(xdut.xcore.xside_n.middle)=-1
+.ic v(xdut.xcore.xside_p_middle)=1 v(xdut.xcore.xside_n_middle)=-1
 .tran 50n 186u uic
 
 .control

@@ -120,8 +120,55 @@ again at this crossing with ``signoff sim crossings/crossings.toml midloop
 above, the earlier ones in parentheses: 0 % overshoot, 0.060 V of ripple and
 a lift of 9.76 us. The other columns and benches are from the earlier run. The mid pump is weakest at
 this crossing, and it held only 2.38 V at 100 uA on the midpump bench in the
-earlier run, so the whole macro's drive bench should be run there before the
-corners count as closed (signoff/pending).
+earlier run.
+
+The whole macro's drive bench was then run at each crossing with the drawn
+core's extraction and the interleaved mid pump, with ``signoff sim
+crossings/crossings.toml drive --corner CORNER --samples 0``. The runs at
+ff_hot_low_supply and ff_passives_high used trtol = 14, and the run at
+ss_passives_low the final options (trapezoidal integration, default trtol),
+because trtol = 14 gave a false restart there (doc/failures). The figures are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ss_passives_low
+     - ff_passives_high
+   * - drive.voh_min_v (at least 6), V
+     - 7.583
+     - 7.109
+     - 7.679
+   * - drive.voh_max_v (at most 9.5), V
+     - 7.604
+     - 7.123
+     - 7.731
+   * - drive.t_over_tau (at least 14)
+     - 29.4
+     - 30.1
+     - 29.5
+   * - drive.wake_us (at most 50), us
+     - 12.8
+     - 13.9
+     - 10.8
+   * - drive.fundamental_v (at least 6.97), V
+     - 9.42
+     - 8.85
+     - 9.56
+   * - drive.supply_ua, uA
+     - 54.4
+     - 38.7
+     - 70.5
+   * - drive.ready_falls
+     - 0
+     - 0
+     - 0
+
+Every row of the drive bench is met at the three crossings. The supply
+current is bound at the typical corner only, and reads 70.5 uA at
+ff_passives_high.
 
 2. Drive edge offsets
 =====================

@@ -226,7 +226,8 @@ class Prediction:
 def predict(parameters):
     """Settled output, edge and fundamental of the macro from its block parameters."""
     p = parameters
-    step = skip_step(p.mid_open, p.mid_resistance, p.trip, p.clock_period, p.reservoir)
+    # The two interleaved halves are gated one by one, so a decision passes half a cycle's charge.
+    step = skip_step(p.mid_open, p.mid_resistance, p.trip, p.clock_period, p.reservoir) / 2
     peak = vmid_peak(p.trip, step)
     voh = boosted_level(peak, p.high_stages, p.alpha, p.diode_drop)
     resistance = output_resistance(p.high_stages, 1 / p.clock_period, p.high_capacitance)

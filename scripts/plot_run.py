@@ -20,8 +20,8 @@ PANELS = [
     ("Sequencer", ["power_down", "hiz", "drive", "ready", "xdut.reset_p", "xdut.reset_n",
                    "xdut.run_p", "xdut.run_n", "xdut.precharge"]),
     ("Vmid loop", ["xdut.vmid", "xdut.vref", "xdut.skip", "xdut.xcore.vcas"]),
-    ("High-pump plates", ["xdut.xcore.xside_p.plate_a", "xdut.xcore.xside_p.plate_b",
-                          "xdut.xcore.xside_n.plate_a", "xdut.xcore.xside_n.plate_b"]),
+    ("High-pump plates", ["xdut.xcore.xside_p_plate_a", "xdut.xcore.xside_p_plate_b",
+                          "xdut.xcore.xside_n_plate_a", "xdut.xcore.xside_n_plate_b"]),
     ("Outputs", ["outp", "outn"]),
 ]
 

@@ -224,9 +224,9 @@ TT = pump.Parameters(mid_open=4.5, mid_resistance=12.5e3, reservoir=500e-12, tri
 
 def test_prediction_at_typical():
     prediction = pump.predict(TT)
-    assert prediction.step == pytest.approx(0.12)
-    assert prediction.vmid_peak == pytest.approx(3.12)
-    assert prediction.voh == pytest.approx(3.12 * 2.94 - 3 * 0.45)
+    assert prediction.step == pytest.approx(0.06)
+    assert prediction.vmid_peak == pytest.approx(3.06)
+    assert prediction.voh == pytest.approx(3.06 * 2.94 - 3 * 0.45)
     assert prediction.high_resistance == pytest.approx(250e3)
     assert 20 < prediction.t_over_tau < 40
     assert prediction.fundamental == pytest.approx(pump.differential_fundamental(prediction.voh,
@@ -236,7 +236,7 @@ def test_prediction_at_typical():
 def test_weaker_mid_pump_lowers_the_output():
     weak = pump.predict(pump.with_changes(TT, mid_open=3.6))
     assert weak.voh < pump.predict(TT).voh
-    assert weak.step == pytest.approx(0.048)
+    assert weak.step == pytest.approx(0.024)
 
 
 def test_larger_reservoir_lowers_the_ripple():

@@ -30,7 +30,7 @@ rvmid vmid_in vmid 1
 * Reference and regulator
 * ----------------------------------------------------------------------------
 xreference vdd 0 enable vref bias reference
-xregulator vdd 0 clk enable vref bias vmid skip mid_regulator
+xregulator vdd 0 clk enable vref bias vmid skip skip_shifted mid_regulator
 
 * ----------------------------------------------------------------------------
 * Run and figures

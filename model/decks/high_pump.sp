@@ -49,9 +49,9 @@ cload_n outn 0 10p
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-.save v(outp) v(vmid) v(xcore.xside_p.feed_line)
-+ v(xcore.xside_p.node1) v(xcore.xside_p.node2)
-+ v(xcore.xside_p.plate_a) v(xcore.xside_p.plate_b)
+.save v(outp) v(vmid) v(xcore.xside_p_feed_line)
++ v(xcore.xside_p_node1) v(xcore.xside_p_node2)
++ v(xcore.xside_p_plate_a) v(xcore.xside_p_plate_b)
 .tran 100n {t_end} 0 100n
 
 .control
@@ -67,16 +67,16 @@ let t_phase_b = t_end - 500e-9 + 200e-9
 let t_phase_a = t_end - 250e-9 + 200e-9
 meas tran out_v       avg  v(outp)                    from=$&t_late to=$&t_end
 meas tran vmid_v      avg  v(vmid)                    from=$&t_late to=$&t_end
-meas tran feed_v      find v(xcore.xside_p.feed_line) at=$&t_phase_b
-meas tran plate_a_low find v(xcore.xside_p.plate_a)   at=$&t_phase_b
-meas tran plate_b_top find v(xcore.xside_p.plate_b)   at=$&t_phase_b
-meas tran node1_low   find v(xcore.xside_p.node1)     at=$&t_phase_b
-meas tran node2_top   find v(xcore.xside_p.node2)     at=$&t_phase_b
+meas tran feed_v      find v(xcore.xside_p_feed_line) at=$&t_phase_b
+meas tran plate_a_low find v(xcore.xside_p_plate_a)   at=$&t_phase_b
+meas tran plate_b_top find v(xcore.xside_p_plate_b)   at=$&t_phase_b
+meas tran node1_low   find v(xcore.xside_p_node1)     at=$&t_phase_b
+meas tran node2_top   find v(xcore.xside_p_node2)     at=$&t_phase_b
 meas tran out_b       find v(outp)                    at=$&t_phase_b
-meas tran plate_a_top find v(xcore.xside_p.plate_a)   at=$&t_phase_a
-meas tran plate_b_low find v(xcore.xside_p.plate_b)   at=$&t_phase_a
-meas tran node1_top   find v(xcore.xside_p.node1)     at=$&t_phase_a
-meas tran node2_low   find v(xcore.xside_p.node2)     at=$&t_phase_a
+meas tran plate_a_top find v(xcore.xside_p_plate_a)   at=$&t_phase_a
+meas tran plate_b_low find v(xcore.xside_p_plate_b)   at=$&t_phase_a
+meas tran node1_top   find v(xcore.xside_p_node1)     at=$&t_phase_a
+meas tran node2_low   find v(xcore.xside_p_node2)     at=$&t_phase_a
 
 * rising edge, area between the settled level and the output
 let t_rise = 2e-6 - 10e-9

@@ -42,9 +42,9 @@ xlow_buffer    0         0 0 vbench vbench held_low     sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Blocks under test
 * ----------------------------------------------------------------------------
-xdriver vdd 0 clk clock_enable held_low held_low held_low phi1 phi2
-+ phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
-xpump   vdd 0 phi1 phi2 held_low vmid mid_pump
+xdriver vdd 0 clk clock_enable held_low held_low held_low held_low
++ phi1 phi2 phi1_shifted phi2_shifted phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
+xpump   vdd 0 phi1 phi2 phi1_shifted phi2_shifted held_low vmid mid_pump
 
 * ----------------------------------------------------------------------------
 * Run and figures

@@ -1,0 +1,140 @@
+==========================================
+gaylift_pump high-voltage drive macro
+==========================================
+
+1. Description
+==============
+
+gaylift_pump is a hard macro for a SKY130 microcontroller that drives a
+differential high-voltage square wave onto the two electrodes of an
+electrostatic MEMS resonator. It runs from a single 1.62 to 1.98 V supply over
+-40 to 85 C and settles each electrode at 7 to 8 V into 10 pF at a 10 kHz
+drive, with no trim.
+
+A first Dickson pump (mid pump, three stages, two interleaved halves) lifts
+the supply to Vmid, which is held at 3.0 V by skipping whole pump packets
+while a clocked comparator finds the divided Vmid above a bandgap reference.
+Level shifters powered from Vmid swing the plates of a two-stage Dickson pump
+for each side (high pump), so the high pump is clocked with Vmid instead of
+the supply. Each output is pulled to ground by a stacked, non-floating NMOS
+switch while the other side pumps. A synthesised sequencer orders the reset
+release, the pump enables and the high-impedance mode.
+
+The signal flow is shown below.
+
+::
+
+  power_down, hiz, drive --> sequencer --> enables, run_p/n, reset_p/n, precharge, ready
+  clk --------------------> clock_driver --phi1/phi2 and shifted copies, skipped--> mid_pump --vmid--> hv_core
+                                 |  '- phase and feed lines p/n (1.8 V) -------------------> hv_core
+  reference --vref--> mid_regulator (divider, comparator, latches) --skip--> clock_driver
+  hv_core (drawn): per side, level shifters -> high pump -> outp/outn, stacked reset switch, vcas hold
+
+2. Ports
+========
+
+The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
+
+========== ========= ===========================================================
+Port       Direction Description
+========== ========= ===========================================================
+vdd, vss   supply    1.62 to 1.98 V, ground
+clk        input     2 MHz clock, may keep running in power-down
+power_down input     asynchronous, high holds the macro off, high while vdd ramps
+hiz        input     high releases both outputs after an 8-cycle output reset,
+                     low while vdd ramps
+drive      input     10 kHz, high pumps outp and resets outn, low the reverse
+outp, outn output    0 V or the high level, 10 pF each
+ready      output    high once the wake-up sequence has finished
+========== ========= ===========================================================
+
+3. Modes
+========
+
+The sequencer sets the mode from power_down and hiz as the table below shows.
+
+========== === ============================ =================================== ========
+power_down hiz Mode                         outp, outn                          Vmid
+========== === ============================ =================================== ========
+1          0   power-down                   both held at 0 V                    VDD
+1          1   power-down, high impedance   released, up to 6 V may be held     VDD
+0          0   active                       follow drive in antiphase           3.0 V
+0          1   active, high impedance       released after the entry reset      3.0 V
+========== === ============================ =================================== ========
+
+Every entry into high-impedance mode from a driving state, and every entry
+into power-down while the outputs are not already released, first resets both
+outputs for 8 clock cycles (4 us). A change of power_down while hiz is settled
+high needs no reset, so an electrode held from outside is never pulled down.
+power_down acts without the clock: its rising edge at once disables the
+reference, the comparator and the mid pump's driver rail, closes the precharge
+switch, stops both high pumps and asserts both resets, unless a completed
+high-impedance entry has already released the outputs.
+
+4. Electrical characteristics
+=============================
+
+The table below holds every row of the specification with its limit, its
+worst value and the corner where it was found, at 1.62 V for ss_cold, 1.8 V
+for tt and 1.98 V for ff_cold and ff_hot, with 10 pF on each output and a
+10 kHz drive.
+
+.. results: written by scripts/results_table.py
+
+.. end of results
+
+The model's predictions beside the transistors' figures are given in the
+model record (doc/model.rst). The runs at the crossings that the
+specification's ranges allow, outside the corners of the table, are recorded
+in doc/crossings.rst.
+
+The two outputs over one drive period at tt and ss_cold are shown below.
+
+.. image:: outputs.png
+
+The supply current averaged over the drive period is shown below by corner.
+Only the typical corner is bound by the 60 uA limit.
+
+.. image:: supply_current.png
+
+5. Power-down and wake-up
+=========================
+
+Wake-up starts when power_down falls. A two-stage synchroniser releases the
+sequencer, the reference starts, the precharge switch opens and the mid pump
+lifts Vmid from VDD to 3.0 V at full strength until the comparator first
+skips. The comparator reads skip while the reference is still below its
+level, so the mid pump cannot run before the reference is up. After the
+8-cycle count the outputs follow drive and ready rises. Vmid through wake-up
+at the four corners is shown below.
+
+.. image:: wake_up.png
+
+In power-down only the clk input gate toggles, and the supply current stays
+below 200 nA at the fast corner and 85 C with clk running or stopped. The mid
+pump's drivers sit behind an hvt header that is off in power-down.
+
+6. Application notes
+====================
+
+Electrode load. The levels and edges of section 4 hold for 10 pF per side.
+A heavier load slows the rising edge in proportion (the model's record gives
+T/tau against load from 5 to 30 pF), and T/tau falls below 14 near 30 pF.
+
+Supply. vdd must ramp with power_down high and hiz low, so that every output
+of the sequencer is defined from the first instant. The macro draws its
+average current from vdd in short pulses at the clock edges. The figures of
+section 4 were taken with vdd fed through 1 Ohm and no decoupling capacitor.
+
+Clock. clk is a 2 MHz square wave. It may run in power-down. With clk stopped
+the outputs stay reset, and a high-impedance entry completes only once clk
+runs.
+
+7. Layout
+=========
+
+The high-voltage core is drawn by layout/hv_core.tcl from the kit's device
+generators, with the two output paths as one cell placed twice as mirror
+images. It is shown below.
+
+.. image:: hv_core_layout.png
