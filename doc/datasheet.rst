@@ -81,6 +81,216 @@ for tt and 1.98 V for ff_cold and ff_hot, with 10 pF on each output and a
 
 .. results: written by scripts/results_table.py
 
+The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 61fd9fd (bash .ci/run in a clean clone with an empty HOME).
+Every whole-macro figure comes from the extracted high-voltage core (Magic's
+extraction of layout/hv_core.tcl with its wiring capacitance) and the other blocks'
+schematics with estimated wire loads. The logic rows come from Icarus and the stock
+OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Settled output high level, lower side
+     - at least 6
+     - 7.1619
+     - V
+     - ss_cold
+     - 7.1619
+     - 7.5669
+     - met on the schematic
+   * - Difference of the two sides' settled high levels under mismatch
+     - at most 2
+     - 0.49238
+     - %
+     - tt sample 16
+     - 0.020337
+     - 0.49238
+     - met on the schematic
+   * - Highest output level in the measured period, either side
+     - at most 9.5
+     - 7.5896
+     - V
+     - ff_hot
+     - 7.1995
+     - 7.5896
+     - met on the schematic
+   * - Largest gate-source or gate-drain voltage of any 5 V MOS device
+     - at most 5.5
+     - 4.6743
+     - V
+     - ff_hot
+     - 4.2028
+     - 4.6743
+     - met on the schematic
+   * - Largest drain-source, drain-body or source-body voltage of any 5 V MOS device
+     - at most 10.5
+     - 8.0048
+     - V
+     - tt
+     - 7.8417
+     - 8.0048
+     - met on the schematic
+   * - Largest voltage across any capacitor of the kit
+     - at most 5
+     - 4.0553
+     - V
+     - ff_hot
+     - 3.7074
+     - 4.0553
+     - met on the schematic
+   * - Drive period over the rising edge's time constant, worse side
+     - at least 14
+     - 27.896
+     -  
+     - ff_cold
+     - 27.896
+     - 33.176
+     - met on the schematic
+   * - Output fall time from 90 % to 10 % at reset
+     - at most 1
+     - 0.2172
+     - us
+     - ss_cold
+     - 0.10137
+     - 0.2172
+     - met on the schematic
+   * - Power-down release to 90 % of the settled output
+     - at most 50
+     - 12.824
+     - us
+     - ss_cold
+     - 11.318
+     - 12.824
+     - met on the schematic
+   * - Average supply current over the measured drive period
+     - at most 60
+     - 42.604
+     - uA
+     - tt
+     - 42.604
+     - 42.604
+     - met on the schematic
+   * - Supply current in power-down, sequencer included
+     - at most 200
+     - 38.017
+     - nA
+     - ff_hot
+     - 38.017
+     - 38.017
+     - met on the schematic
+   * - Output leakage in high-impedance mode with 6 V held on the electrode
+     - at most 1
+     - 0.090563
+     - nA
+     - tt temp=85
+     - 0.012081
+     - 0.090563
+     - met on the schematic (stretch)
+   * - Amplitude of the 10 kHz fundamental of outp minus outn
+     - at least 8
+     - 9.247
+     - V
+     - tt
+     - 9.247
+     - 9.247
+     - met on the schematic
+   * - Amplitude of the 10 kHz fundamental of outp minus outn, every corner
+     - at least 6.97
+     - 8.9382
+     - V
+     - ff_cold
+     - 8.9382
+     - 9.3967
+     - met on the schematic
+   * - Power-down release to the reference within 1 % of its final value
+     - at most 10
+     - 3.046
+     - us
+     - ss_cold
+     - 1.8471
+     - 3.046
+     - met on the schematic
+   * - Phase margin of the reference amplifier's loop
+     - at least 45
+     - 85.189
+     - deg
+     - ff_hot
+     - 85.189
+     - 87.328
+     - met
+   * - Vmid overshoot after a 30 uA load step
+     - at most 25
+     - 1.3779
+     - %
+     - ff_cold
+     - 0
+     - 1.3779
+     - met on the schematic
+   * - Model's settled output against the transistors'
+     - at most 10
+     - 1.9609
+     - %
+     - ff_hot
+     - 0.20131
+     - 1.9609
+     - met on the schematic
+   * - Mismatches between the sequencer and its reference model
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met
+   * - Routing, DRC and antenna violations of the routed sequencer
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 5.872
+     - ns
+     - tt
+     - 5.872
+     - 5.872
+     - met
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 0.137
+     - ns
+     - tt
+     - 0.137
+     - 0.137
+     - met
+   * - Mid pump's open-circuit level, fitted from its block run
+     - at least 3.5
+     - 3.835
+     - V
+     - ss_cold
+     - 3.835
+     - 3.835
+     - met on the schematic
+
 .. end of results
 
 The model's predictions beside the transistors' figures are given in the

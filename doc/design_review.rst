@@ -196,8 +196,10 @@ section 3 says where that is kept.
    * - F8
      - The drive bench sat at its time limit and CI took 66 minutes.
      - serious
-     - No print step caps the time step; each run's CPU time is printed in
-       the CI log. The 6 CPU-minute budget is not met yet (signoff/pending).
+     - No print step caps the time step, and the benches run with
+       trapezoidal integration; each run's CPU time is printed in the CI log.
+       The 6 CPU-minute budget is met by a run alone and not with eight side
+       by side (signoff/pending).
      - CPU time table of the CI log
    * - F9
      - Mid-pump plate drivers on a bare VDD leaked over 1.3 uA in power-down.
@@ -279,7 +281,9 @@ following.
   the hvcore bench (run once at four corners outside CI), and -0.017 V at
   worst over 8 drive-edge offsets at ss_cold and ff_hot (doc/crossings.rst).
 * F8: the drive bench took 11.5 to 13.5 CPU minutes and the run 337, over the
-  budgets of 6 and 200 (signoff/pending).
+  budgets of 6 and 200 (signoff/pending). With trapezoidal integration and the
+  drawn core, a drive run at tt took 4.1 CPU minutes alone (signoff sim) and
+  9.7 to 15.3 with eight runs side by side in the CI run of commit 61fd9fd.
 * F10: logic_bench found no mismatch with the model, which counts 8 cycles.
 * F11: the clockdrv and hvcore benches were run at ss_cold outside CI.
 * G4: midloop.overshoot_pct met at tt, ff_cold and ff_hot, and read 38.7 %

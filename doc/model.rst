@@ -20,10 +20,11 @@ Vmid, so each output settles near Vmid_peak (1 + N2 alpha) - (N2 + 1) Vd,
 where Vd is the drop of the junction diodes at the current left at the end of
 a half-period.
 
-Vmid is regulated by skipping whole mid-pump cycles. The comparator samples
-Vmid just below its trip point, and the one cycle that then runs lifts the
-500 pF reservoir by one step, the charge of a full-strength cycle at the trip
-point divided by the reservoir. The model takes Vmid_peak as the trip point
+Vmid is regulated by skipping whole mid-pump packets. The mid pump is two
+equal halves clocked half a period apart, each gated by its own decision. The
+comparator samples Vmid just below its trip point, and the one packet that
+then runs lifts the 500 pF reservoir by one step, half the charge of a
+full-strength cycle at the trip point divided by the reservoir. The model takes Vmid_peak as the trip point
 plus one step, because the high pump's diodes hold the highest level they are
 pumped to. The Vmid ripple is the step plus the droop of one cycle at the
 load between edges (5 uA), and an output's own ripple is I / (f C).
@@ -85,8 +86,10 @@ printed.
 
 The model bench was run with ``signoff sim signoff/gaylift_pump.toml model
 --corner tt --samples 0`` and with ``--corner ss_cold,ff_cold,ff_hot``, on
-the schematic. The figures are given in the table below. The specification
-allows an error of 10 % at every corner.
+the schematic with the single mid pump and gear integration. The figures are
+given in the table below. The specification allows an error of 10 % at every
+corner. The figures of the CI run with the drawn core and the interleaved mid
+pump are in the README's results table.
 
 .. list-table::
    :header-rows: 1

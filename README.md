@@ -45,35 +45,38 @@ The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
 
 <!-- results: written by scripts/results_table.py -->
 
-The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 898f3e4 (bash .ci/run in a clean clone with an empty HOME, 2818 s on 8 cores, 337 CPU minutes of ngspice, SIGNOFF OPEN). Every analog figure comes
-from the schematic (transistor netlists with estimated wire loads), because no block is
-drawn yet. The logic rows come from Icarus and the stock OpenROAD flow.
+The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 61fd9fd (bash .ci/run in a clean clone with an empty HOME).
+Every whole-macro figure comes from the extracted high-voltage core (Magic's
+extraction of layout/hv_core.tcl with its wiring capacitance) and the other blocks'
+schematics with estimated wire loads. The logic rows come from Icarus and the stock
+OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settled output high level, lower side | at least 6 | 7.249 | V | ss_cold | 7.249 | 7.8202 | met on the schematic |
-| Difference of the two sides' settled high levels under mismatch | at most 2 | 0.34555 | % | tt sample 16 | 0.0020101 | 0.34555 | met on the schematic |
-| Highest output level in the measured period, either side | at most 9.5 | 7.8651 | V | ff_hot | 7.3129 | 7.8651 | met on the schematic |
-| Largest gate-source or gate-drain voltage of any 5 V MOS device | at most 5.5 | 4.6333 | V | ff_hot | 4.1197 | 4.6333 | met on the schematic |
-| Largest drain-source, drain-body or source-body voltage of any 5 V MOS device | at most 10.5 | 8.1354 | V | ff_hot | 7.801 | 8.1354 | met on the schematic |
-| Largest voltage across any capacitor of the kit | at most 5 | 4.193 | V | ff_hot | 3.7662 | 4.193 | met on the schematic |
-| Drive period over the rising edge's time constant, worse side | at least 14 | 25.582 |  | ff_cold | 25.582 | 28.995 | met on the schematic |
-| Output fall time from 90 % to 10 % at reset | at most 1 | 0.21846 | us | ss_cold | 0.10062 | 0.21846 | met on the schematic |
-| Power-down release to 90 % of the settled output | at most 50 | 12.821 | us | ss_cold | 11.789 | 12.821 | met on the schematic |
-| Average supply current over the measured drive period | at most 60 | 36.347 | uA | tt | 36.347 | 36.347 | met on the schematic |
-| Supply current in power-down, sequencer included | at most 200 | 36.912 | nA | ff_hot | 36.912 | 36.912 | met on the schematic |
-| Output leakage in high-impedance mode with 6 V held on the electrode | at most 1 | 0.11081 | nA | tt temp=85 | 0.036727 | 0.11081 | met on the schematic (stretch) |
-| Amplitude of the 10 kHz fundamental of outp minus outn | at least 8 | 9.4537 | V | tt | 9.4537 | 9.4537 | met on the schematic |
-| Amplitude of the 10 kHz fundamental of outp minus outn, every corner | at least 6.97 | 8.9695 | V | ss_cold | 8.9695 | 9.6823 | met on the schematic |
-| Power-down release to the reference within 1 % of its final value | at most 10 | 3.0737 | us | ss_cold | 1.8131 | 3.0737 | met on the schematic |
+| Settled output high level, lower side | at least 6 | 7.1619 | V | ss_cold | 7.1619 | 7.5669 | met on the schematic |
+| Difference of the two sides' settled high levels under mismatch | at most 2 | 0.49238 | % | tt sample 16 | 0.020337 | 0.49238 | met on the schematic |
+| Highest output level in the measured period, either side | at most 9.5 | 7.5896 | V | ff_hot | 7.1995 | 7.5896 | met on the schematic |
+| Largest gate-source or gate-drain voltage of any 5 V MOS device | at most 5.5 | 4.6743 | V | ff_hot | 4.2028 | 4.6743 | met on the schematic |
+| Largest drain-source, drain-body or source-body voltage of any 5 V MOS device | at most 10.5 | 8.0048 | V | tt | 7.8417 | 8.0048 | met on the schematic |
+| Largest voltage across any capacitor of the kit | at most 5 | 4.0553 | V | ff_hot | 3.7074 | 4.0553 | met on the schematic |
+| Drive period over the rising edge's time constant, worse side | at least 14 | 27.896 |  | ff_cold | 27.896 | 33.176 | met on the schematic |
+| Output fall time from 90 % to 10 % at reset | at most 1 | 0.2172 | us | ss_cold | 0.10137 | 0.2172 | met on the schematic |
+| Power-down release to 90 % of the settled output | at most 50 | 12.824 | us | ss_cold | 11.318 | 12.824 | met on the schematic |
+| Average supply current over the measured drive period | at most 60 | 42.604 | uA | tt | 42.604 | 42.604 | met on the schematic |
+| Supply current in power-down, sequencer included | at most 200 | 38.017 | nA | ff_hot | 38.017 | 38.017 | met on the schematic |
+| Output leakage in high-impedance mode with 6 V held on the electrode | at most 1 | 0.090563 | nA | tt temp=85 | 0.012081 | 0.090563 | met on the schematic (stretch) |
+| Amplitude of the 10 kHz fundamental of outp minus outn | at least 8 | 9.247 | V | tt | 9.247 | 9.247 | met on the schematic |
+| Amplitude of the 10 kHz fundamental of outp minus outn, every corner | at least 6.97 | 8.9382 | V | ff_cold | 8.9382 | 9.3967 | met on the schematic |
+| Power-down release to the reference within 1 % of its final value | at most 10 | 3.046 | us | ss_cold | 1.8471 | 3.046 | met on the schematic |
 | Phase margin of the reference amplifier's loop | at least 45 | 85.189 | deg | ff_hot | 85.189 | 87.328 | met |
-| Vmid overshoot after a 30 uA load step | at most 25 | 38.718 | % | ss_cold | 0 | 38.718 | missed on the schematic |
-| Model's settled output against the transistors' | at most 10 |  | % |  |  |  | not measured |
+| Vmid overshoot after a 30 uA load step | at most 25 | 1.3779 | % | ff_cold | 0 | 1.3779 | met on the schematic |
+| Model's settled output against the transistors' | at most 10 | 1.9609 | % | ff_hot | 0.20131 | 1.9609 | met on the schematic |
 | Mismatches between the sequencer and its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing, DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 5.872 | ns | tt | 5.872 | 5.872 | met |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met |
+| Mid pump's open-circuit level, fitted from its block run | at least 3.5 | 3.835 | V | ss_cold | 3.835 | 3.835 | met on the schematic |
 
 <!-- end of results -->
 
@@ -108,49 +111,57 @@ which CI prints at the end of every run.
 |---|---|
 | signoff/gaylift_pump.toml | the configuration of kind models: cells, benches, planted faults |
 | signoff/gaylift_pump.limits.toml | the locked corners and limits, an exact copy |
-| signoff/pending | every row still missed and every part not built yet |
+| signoff/hv_core.toml | the drawn high-voltage core alone: DRC, LVS, extraction, its own rows and layout fault |
+| signoff/pending | every figure and budget still missed, with its best value and attempts |
 | crossings/crossings.toml | the crossing corners, run outside CI by `make crossings` |
+
+`make test` runs both configurations. CI (.ci/run) then prints the CPU time of
+every ngspice run and writes the datasheet's plots of that run to
+build/datasheet/ with scripts/datasheet_plots.py.
 
 ## 5. State of the design
 
-The circuit is at transistor level and no block is drawn yet, so every analog
-figure comes from the schematic with estimated wire loads. Vmid is regulated by
-pulse skipping, each high pump's input diode is fed from its own feed line, the
-series capacitors' middle nodes are returned to ground at every reset, and the
-sequencer's power-down acts without the clock. The sequencer's flip-flops are
-simulated with the project's own flip-flop netlists (cells/flip_flop.spice),
-because the kit's flip-flop netlists carry no junction areas and changed state
-between clock edges in the whole macro. The Python model, fitted to block
-runs at each corner, predicts the settled output within 2.6 to 3.6 % of a
-whole-macro run at the four corners (doc/model.rst). The drawn core and the
-drive bench's crossing runs are still to come, and signoff/pending lists every open item
-with its best figure.
+The high-voltage core (hv_core) is drawn by layout/hv_core.tcl in Magic from the
+kit's device generators, its two sides one cell placed twice as mirror images,
+and every whole-macro bench simulates Magic's extraction of it with its wiring
+capacitance. The other blocks are schematics with estimated wire loads. The
+datasheet (doc/datasheet.rst) gives the macro's ports, modes, characteristics
+and plots, and the Python model (model/pump.py, doc/model.rst) is fitted to
+block runs at each corner and compared with a short whole-macro run.
 
-The sign-off run of section 2 printed the figures below, which have no rows of
-their own. Every drive run, at the four corners and in the 16 samples,
-printed no fall of ready with its inputs steady.
+The CI run of section 2 met every row of the table and ended SIGNOFF FAIL
+on the faults check alone, because two planted faults had not followed the
+design: the reset-switch patch changed only the schematic, so signoff refused
+the layout's extraction as no longer matching, and the mid-pump diode patch no
+longer applied to the interleaved mid pump. Both patches were then rewritten
+(the reset switch in the schematic and the layout script together), and each
+faulty copy was run with signoff sim only, not by a whole CI run. signoff's
+status column reads "on the schematic" for the whole-macro rows because every
+block other than hv_core is a schematic. `signoff run signoff/hv_core.toml`
+ended SIGNOFF PASS in the same run: DRC clean, LVS matched, its three rows met
+at the four corners and its layout fault caught.
+
+The CI run printed the drive figures below, which have no rows of
+their own. Every drive run, at the four corners and in the 16 samples, printed
+no fall of ready with its inputs steady, and the sequencer's outputs, Vmid,
+the plates and the outputs of the tt and ss_cold runs were plotted with
+scripts/plot_run.py and showed one wake-up and no restart.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| drive.vmid_min_v, V | 2.84 | 2.82 | 2.85 | 2.82 |
-| drive.vmid_max_v, V | 3.10 | 3.10 | 3.13 | 3.13 |
-| drive.vmid_ripple_v, V | 0.13 | 0.05 | 0.05 | 0.18 |
-| drive.node_min_v, V | -0.012 | -0.008 | -0.016 | -0.017 |
-| drive.cascode_margin_v, V | 1.36 | 1.51 | 1.50 | 1.14 |
+| drive.vmid_min_v, V | 2.88 | 2.88 | 2.91 | 2.87 |
+| drive.vmid_max_v, V | 3.05 | 3.05 | 3.07 | 3.07 |
+| drive.vmid_ripple_v, V | 0.064 | 0.038 | 0.081 | 0.094 |
+| drive.node_min_v, V | -0.008 | -0.006 | -0.010 | -0.011 |
+| drive.cascode_margin_v, V | 1.48 | 1.50 | 1.55 | 1.32 |
 | drive.ready_falls | 0 | 0 | 0 | 0 |
-| drive CPU time, min | 11.5 | 11.8 | 13.5 | 11.5 |
-| modes.held_min_v, V | 6.00 | 6.00 | 6.00 | 6.00 |
-| modes.vmid_restart_max_v, V | 3.09 | 3.07 | 3.11 | 3.13 |
-| modes.cascode_margin_v, V | 1.48 | 1.53 | 1.50 | 1.25 |
-| modes CPU time, min | 14.2 | 13.8 | 16.9 | 13.5 |
-| idle.stopped_na, idle.clock_low_na, nA | | | | 23.3, 27.5 |
+| drive CPU time, min | 11.8 | 12.5 | 15.3 | 11.2 |
 
-In that run modes.ready_falls read 2 at every corner. Both falls lie in the
-supply ramp, where ready is compared with half of a supply still near 0 V, and
-the bench has since left the ramp out of the count (a later modes run at tt,
-signoff sim on commit b4db703, read 0 with the same stress figures). The drive bench takes 11.5
-to 13.5 CPU minutes a run on the loaded 8-core machine of that run, against the
-plan's 6, and the whole run took 337 CPU minutes of ngspice and 47 minutes.
+The benches run with trapezoidal integration, which takes half the Newton
+iterations of gear. A drive run at tt takes about 4 CPU minutes alone
+(245 s with signoff sim on a lightly loaded machine), but 9.7 to 15.3 CPU
+minutes with eight runs side by side in the CI run, against the plan's 6
+(signoff/pending).
 
 doc/failures/ keeps a short note on each design failure met so far, with its
 cause and fix, and doc/design_review.rst keeps the review of the plan and of
@@ -158,9 +169,10 @@ the first circuit.
 
 ## 6. Tools
 
-ngspice, Yosys (with the sky130_fd_sc_hd Liberty of the PDK), Icarus Verilog,
-OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy and pytest, and the
-SKY130 PDK under $PDK_ROOT. The EDA tools come with the machine image; .ci/run
-installs the Python packages it needs. scripts/plot_run.py (matplotlib, not
-needed by CI) plots the sequencer's outputs, Vmid, the plates and the outputs
-of a whole-macro run from its raw file.
+ngspice, Magic, Netgen and KLayout (DRC, LVS and extraction through signoff),
+Yosys (with the sky130_fd_sc_hd Liberty of the PDK), Icarus Verilog,
+OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and
+matplotlib, and the SKY130 PDK under $PDK_ROOT. The EDA tools come with the
+machine image, and .ci/run checks that each is present and installs the
+Python packages it needs. scripts/plot_run.py plots the sequencer's outputs,
+Vmid, the plates and the outputs of a whole-macro run from its raw file.
