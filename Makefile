@@ -6,9 +6,9 @@ CONFIG   := signoff/gaylift_pump.toml
 KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ      := build/sequencer
-BENCHES  := drive modes model reset idle hiz startup refloop midloop midpump clockdrv hvcore
+BENCHES  := drive modes model reset idle hiz startup refloop midloop midpump clockdrv
 
-.PHONY: all sequencer layout layout-image unit test signoff crossings offsets model-sweeps $(BENCHES) logic-bench logic-reset clean
+.PHONY: all sequencer layout layout-image unit test signoff crossings offsets model-sweeps $(BENCHES) hvcore logic-bench logic-reset clean
 
 all: sequencer layout
 
@@ -98,8 +98,13 @@ test: all unit signoff
 
 # One bench at the typical corner, nominal sample only, e.g. make drive
 $(BENCHES): all
-	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take 4 to 10 CPU minutes, model about 3, the others 2 or less"
+	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take 5 to 10 CPU minutes, model about 3, the others 2 or less"
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+# hv_core alone, in its own configuration
+hvcore: all
+	@echo "signoff sim: bench hvcore at tt on the extracted hv_core, about 2 CPU minutes"
+	signoff sim signoff/hv_core.toml hvcore --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/crossings.rst

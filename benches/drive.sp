@@ -122,13 +122,18 @@ meas tran vmid_bottom_p min v(xdut.vmid) from=150u to=160u
 let vmid_ripple_v = max(vmid_top_n - vmid_bottom_n, vmid_top_p - vmid_bottom_p)
 
 * ----------------------------------------------------------------------------
-* High-pump nodes and cascode, from wake-up on
+* High-pump nodes, plates and cascode, from wake-up on
 * ----------------------------------------------------------------------------
 meas tran node1p_min min v(xdut.xcore.xside_p_node1) from=10u to=160u
 meas tran node2p_min min v(xdut.xcore.xside_p_node2) from=10u to=160u
 meas tran node1n_min min v(xdut.xcore.xside_n_node1) from=10u to=160u
 meas tran node2n_min min v(xdut.xcore.xside_n_node2) from=10u to=160u
 let node_min_v = min(min(node1p_min, node2p_min), min(node1n_min, node2n_min))
+meas tran plateap_min min v(xdut.xcore.xside_p_plate_a) from=10u to=160u
+meas tran platebp_min min v(xdut.xcore.xside_p_plate_b) from=10u to=160u
+meas tran platean_min min v(xdut.xcore.xside_n_plate_a) from=10u to=160u
+meas tran platebn_min min v(xdut.xcore.xside_n_plate_b) from=10u to=160u
+let plate_min_v = min(min(plateap_min, platebp_min), min(platean_min, platebn_min))
 let cascode_gap_p = v(outp) - v(xdut.xcore.vcas)
 let cascode_gap_n = v(outn) - v(xdut.xcore.vcas)
 let cascode_margin_v = 5 - max(vecmax(cascode_gap_p), vecmax(cascode_gap_n))
@@ -146,6 +151,6 @@ let steady = time[1, points - 1] gt 10.5u
 let ready_falls = mean((ready_before and not(ready_after))*steady)*(points - 1)
 
 print voh_min_v voh_max_v side_mismatch_pct t_over_tau tau_n_us tau_p_us crossing_n_us crossing_p_us
-print wake_us supply_ua fundamental_v vmid_min_v vmid_max_v vmid_ripple_v node_min_v cascode_margin_v ready_falls
+print wake_us supply_ua fundamental_v vmid_min_v vmid_max_v vmid_ripple_v node_min_v plate_min_v cascode_margin_v ready_falls
 .endc
 .end
