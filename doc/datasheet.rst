@@ -81,7 +81,7 @@ for tt and 1.98 V for ff_cold and ff_hot, with 10 pF on each output and a
 
 .. results: written by scripts/results_table.py
 
-The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 61fd9fd (bash .ci/run in a clean clone with an empty HOME).
+The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 0345bfe (bash .ci/run in a clean clone with an empty HOME).
 Every whole-macro figure comes from the extracted high-voltage core (Magic's
 extraction of layout/hv_core.tcl with its wiring capacitance) and the other blocks'
 schematics with estimated wire loads. The logic rows come from Icarus and the stock
@@ -289,6 +289,22 @@ OpenROAD flow.
      - ss_cold
      - 3.835
      - 3.835
+     - met on the schematic
+   * - Falls of ready in the drive run while power_down and hiz are steady
+     - at most 0
+     - 0
+     -  
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Falls of ready in the modes run away from its own mode changes
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
      - met on the schematic
 
 .. end of results

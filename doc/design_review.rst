@@ -259,7 +259,10 @@ section 3 says where that is kept.
 Status of each covering run is kept in the README's results table and in
 signoff/pending, which lists every row still missed with its best figure. For
 F0 to G5 the CI run of commit 898f3e4 (2026-12-23, schematic) showed the
-following.
+following, with later runs named where they are cited. The CI run of commit
+0345bfe, on the extracted core, met every row of the specification and
+printed drive.ready_falls and modes.ready_falls 0 at every corner and sample,
+now rows of their own.
 
 * F0: drive.ready_falls was 0 at every corner and in all 16 samples. The
   modes bench counted 2 falls at every corner, both in the supply ramp, which
@@ -281,9 +284,11 @@ following.
   the hvcore bench (run once at four corners outside CI), and -0.017 V at
   worst over 8 drive-edge offsets at ss_cold and ff_hot (doc/crossings.rst).
 * F8: the drive bench took 11.5 to 13.5 CPU minutes and the run 337, over the
-  budgets of 6 and 200 (signoff/pending). With trapezoidal integration and the
-  drawn core, a drive run at tt took 4.1 CPU minutes alone (signoff sim) and
-  9.7 to 15.3 with eight runs side by side in the CI run of commit 61fd9fd.
+  budgets of 6 and 200 (signoff/pending). In the CI run of commit 0345bfe
+  (extracted core, trapezoidal integration, the hvcore bench run once) a drive
+  run took 6.8 to 11.6 CPU minutes (7.8 at tt), the modes bench up to 13.4,
+  and the whole run 245.6 CPU minutes in 2302 s on 8 cores; the profile and
+  the attempts are in doc/failures/drive_cpu_time.rst.
 * F10: logic_bench found no mismatch with the model, which counts 8 cycles.
 * F11: the clockdrv and hvcore benches were run at ss_cold outside CI.
 * G4: midloop.overshoot_pct met at tt, ff_cold and ff_hot, and read 38.7 %
@@ -291,3 +296,27 @@ following.
   read 0 to 4.7 % at the four corners (signoff sim, schematic, outside CI),
   and 0 to 7.0 % with the load step moved over four offsets
   (doc/failures/overshoot_reads_skip_beat.rst).
+
+4. Departures from the plan
+===========================
+
+The circuit differs from the plan in the following points, which the plan's
+reviewers have not read.
+
+* Mid pump. The plan's fallback for a missed ripple budget is a fine branch
+  of one quarter and a coarse branch of three quarters. It was weighed and not
+  built: the fine branch alone gives 18 uA at ss_cold and 31 uA at tt, less
+  than the 35 uA load of the load-step bench, so the coarse branch would fire
+  about once in 20 cycles and Vmid would saw between the two thresholds with a
+  period near 10 us. The mid pump is instead two equal halves clocked half a
+  period apart, each skipped on its own latched decision, so one packet moves
+  Vmid by at most about 0.1 V and a 4 us window holds several packets
+  (doc/failures/overshoot_reads_skip_beat.rst).
+* Plates at a restart. The plan keeps every high-pump plate low while its
+  side is reset so that no node is driven below ground at a restart. The
+  high-pump nodes stay above -0.02 V, but plate a dips to about -0.43 V for
+  2 ns on the first cycles after a restart, which the plan did not foresee
+  (doc/failures/plate_below_ground_at_restart.rst, signoff/pending).
+* Simulation budget. The drive bench and the whole CI run stay over the
+  plan's 6 and 200 CPU minutes (doc/failures/drive_cpu_time.rst,
+  signoff/pending).

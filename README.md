@@ -45,7 +45,7 @@ The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
 
 <!-- results: written by scripts/results_table.py -->
 
-The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 61fd9fd (bash .ci/run in a clean clone with an empty HOME).
+The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 0345bfe (bash .ci/run in a clean clone with an empty HOME).
 Every whole-macro figure comes from the extracted high-voltage core (Magic's
 extraction of layout/hv_core.tcl with its wiring capacitance) and the other blocks'
 schematics with estimated wire loads. The logic rows come from Icarus and the stock
@@ -77,6 +77,8 @@ OpenROAD flow.
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 5.872 | ns | tt | 5.872 | 5.872 | met |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met |
 | Mid pump's open-circuit level, fitted from its block run | at least 3.5 | 3.835 | V | ss_cold | 3.835 | 3.835 | met on the schematic |
+| Falls of ready in the drive run while power_down and hiz are steady | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Falls of ready in the modes run away from its own mode changes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 <!-- end of results -->
 
@@ -129,23 +131,21 @@ datasheet (doc/datasheet.rst) gives the macro's ports, modes, characteristics
 and plots, and the Python model (model/pump.py, doc/model.rst) is fitted to
 block runs at each corner and compared with a short whole-macro run.
 
-The CI run of section 2 met every row of the table and ended SIGNOFF FAIL
-on the faults check alone, because two planted faults had not followed the
-design: the reset-switch patch changed only the schematic, so signoff refused
-the layout's extraction as no longer matching, and the mid-pump diode patch no
-longer applied to the interleaved mid pump. Both patches were then rewritten
-(the reset switch in the schematic and the layout script together), and each
-faulty copy was run with signoff sim only, not by a whole CI run. signoff's
+The CI run of section 2 met every row of the table at every corner and
+sample, and ended SIGNOFF PASS for both configurations: gaylift_pump with its
+three planted faults caught, and hv_core with DRC clean, LVS matched, its
+three rows met at the four corners and its layout fault caught. signoff's
 status column reads "on the schematic" for the whole-macro rows because every
-block other than hv_core is a schematic. `signoff run signoff/hv_core.toml`
-ended SIGNOFF PASS in the same run: DRC clean, LVS matched, its three rows met
-at the four corners and its layout fault caught.
+block other than hv_core is a schematic. The commit after that run changed
+only the README, the datasheet's table, doc/design_review.rst and the
+figures in signoff/pending.
 
-The CI run printed the drive figures below, which have no rows of
-their own. Every drive run, at the four corners and in the 16 samples, printed
-no fall of ready with its inputs steady, and the sequencer's outputs, Vmid,
-the plates and the outputs of the tt and ss_cold runs were plotted with
-scripts/plot_run.py and showed one wake-up and no restart.
+The CI run printed the drive figures below, which have no limits in the
+specification. Every drive run, at the four corners and in the 16 samples,
+printed no fall of ready with its inputs steady (now a row of its own), and
+the sequencer's outputs, Vmid, the plates and the outputs of the tt, ss_cold
+and ff_cold runs were plotted with scripts/plot_run.py and showed one
+wake-up and no restart.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -153,15 +153,20 @@ scripts/plot_run.py and showed one wake-up and no restart.
 | drive.vmid_max_v, V | 3.05 | 3.05 | 3.07 | 3.07 |
 | drive.vmid_ripple_v, V | 0.064 | 0.038 | 0.081 | 0.094 |
 | drive.node_min_v, V | -0.008 | -0.006 | -0.010 | -0.011 |
+| drive.plate_min_v, V | -0.43 | -0.38 | -0.39 | -0.44 |
 | drive.cascode_margin_v, V | 1.48 | 1.50 | 1.55 | 1.32 |
 | drive.ready_falls | 0 | 0 | 0 | 0 |
-| drive CPU time, min | 11.8 | 12.5 | 15.3 | 11.2 |
+| drive CPU time, min | 7.8 | 9.1 | 11.6 | 6.8 |
 
-The benches run with trapezoidal integration, which takes half the Newton
-iterations of gear. A drive run at tt takes about 4 CPU minutes alone
-(245 s with signoff sim on a lightly loaded machine), but 9.7 to 15.3 CPU
-minutes with eight runs side by side in the CI run, against the plan's 6
-(signoff/pending).
+The 16 samples at tt took 7.3 to 9.6 CPU minutes each and printed plate
+levels down to -0.44 V. The whole run took 2302 s on 8 cores and 245.6 CPU
+minutes of ngspice (236.9 in gaylift_pump, of which 171 in the 20 drive runs,
+and 8.7 in hv_core), against the plan's 6 CPU minutes a drive run and 200 in
+all; doc/failures/drive_cpu_time.rst gives the profile and the attempts.
+The modes bench took 13.4 CPU minutes at ff_cold against its 12, the idle
+bench 6.2 and the model bench's whole-macro run up to 3.4 against 2. These
+budgets stay in signoff/pending. So does the plates' dip of about
+-0.43 V for 2 ns at a restart (doc/failures/plate_below_ground_at_restart.rst).
 
 doc/failures/ keeps a short note on each design failure met so far, with its
 cause and fix, and doc/design_review.rst keeps the review of the plan and of
