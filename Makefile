@@ -98,7 +98,7 @@ test: all unit signoff
 
 # One bench at the typical corner, nominal sample only, e.g. make drive
 $(BENCHES): all
-	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take 5 to 10 CPU minutes, model about 3, the others 2 or less"
+	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take about 8 CPU minutes alone, idle about 6, model about 3, the others 2 or less"
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # hv_core alone, in its own configuration

@@ -6,8 +6,10 @@ the plan's 6 CPU minutes a run, and its 20 runs (four corners and the 16
 samples at tt) more than the 200 CPU minutes that the plan allows the whole
 CI run. A drive run at tt took 463 s alone on an otherwise idle 8-core
 machine (``signoff sim signoff/gaylift_pump.toml drive --corner tt --samples
-0``, ngspice's ``rusage all``), and 9.7 to 15.3 CPU minutes a run with eight
-runs side by side in the CI run of commit 61fd9fd.
+0``, ngspice's ``rusage all``). With eight runs side by side it took 9.7 to
+15.3 CPU minutes a run in the CI run of commit 61fd9fd, and 6.8 to 11.6 (7.8
+at tt) in the CI run of commit 0345bfe, whose 20 drive runs took 171 of its
+245.6 CPU minutes.
 
 Profile. The same tt run, from its ``rusage all``:
 
