@@ -136,9 +136,11 @@ sample, and ended SIGNOFF PASS for both configurations: gaylift_pump with its
 three planted faults caught, and hv_core with DRC clean, LVS matched, its
 three rows met at the four corners and its layout fault caught. signoff's
 status column reads "on the schematic" for the whole-macro rows because every
-block other than hv_core is a schematic. The commit after that run changed
-only the README, the datasheet's table, doc/design_review.rst and the
-figures in signoff/pending.
+block other than hv_core is a schematic. The commits after that run changed
+only documentation, the figures in signoff/pending and a message printed by
+the Makefile; the CI run of commit ef53784 (2378 s, 255.9 CPU minutes,
+drive runs 7.7 to 12.0 and modes runs up to 14.9 CPU minutes) printed the
+same table.
 
 The CI run printed the drive figures below, which have no limits in the
 specification. Every drive run, at the four corners and in the 16 samples,
