@@ -109,7 +109,7 @@ hvcore: all
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/crossings.rst
 # ----------------------------------------------------------------------------
-CROSSINGS := ff_hot_low_supply,ss_passives_low,ff_passives_high
+CROSSINGS := ff_hot_low_supply,ss_hot,ss_passives_low,ff_passives_high
 OFFSETS   := 0,62.5n,125n,187.5n,250n,312.5n,375n,437.5n
 
 crossings: all
