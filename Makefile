@@ -24,8 +24,14 @@ $(SEQ)/cells.lib: $(KIT_LIB)
 $(SEQ)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.ys $(SEQ)/cells.lib
 	TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys -l $(SEQ)/synth.log
 
-$(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py cells/flip_flop.spice
-	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) --flip-flops ../../cells/flip_flop.spice --output $@
+# The kit's flip-flops, extracted from their layouts by Magic
+FLOPS    := build/extracted/sky130_fd_sc_hd__dfrtp_1.spice build/extracted/sky130_fd_sc_hd__dfstp_1.spice
+
+$(FLOPS) &:
+	signoff extract $(CONFIG) sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfstp_1
+
+$(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py $(FLOPS)
+	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) $(addprefix --extracted ,$(FLOPS)) --output $@
 
 # ----------------------------------------------------------------------------
 # hv_core layout in Magic
