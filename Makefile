@@ -42,9 +42,11 @@ $(LAYOUT)/hv_core.gds: layout/hv_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hv_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@if grep -q "^Error" $(LAYOUT)/magic.log || [ ! -s $@ ]; then grep -A3 "^Error" $(LAYOUT)/magic.log; rm -f $@; exit 1; fi
 
-# The kit's pw2nd_11v0 stalls ngspice with its sidewall term or series
-# resistance, so the benches simulate the extraction with both set to 0. The
-# extraction itself runs with the configuration's own netlist switched off.
+# The benches simulate a copy of the extraction. Its pw2nd_11v0 junctions
+# have perim and rs_int at 0, because either stalls ngspice. Magic's overlap
+# term across each MIM's plates is removed, and each deep n-well carries the
+# kit's capacitance to ground. The extraction itself runs with the
+# configuration's own netlist switched off.
 $(LAYOUT)/hv_core_sim.spice: $(LAYOUT)/hv_core.gds cells/hv_core.spice scripts/junction_netlist.py
 	rm -f build/extracted/hv_core.spice
 	signoff extract signoff/hv_core.toml hv_core -D simulated=

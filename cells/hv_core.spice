@@ -6,12 +6,12 @@
 * Junction diode in its own deep n-well
 * ----------------------------------------------------------------------------
 * 3.16 x 3.16 um n-diffusion in its own p-well, in a 9 x 9 um deep n-well
-* tied to the cathode. The kit's series resistance (981e-12) makes ngspice's
+* tied to the anode. The kit's series resistance (981e-12) makes ngspice's
 * matrix singular, and its sidewall term stalls the time step once the
 * junction conducts, so rs_int is set to 0 as the kit does in its own models
-* and perim to 0 (about 1 fF of sidewall left out). The p-well to deep n-well
-* and deep n-well to substrate junctions are left to the extraction, which
-* gives them as capacitance (about 8 fF and 14 fF).
+* and perim to 0 (1.1 fF and 16 % of the saturation current left out). The
+* well junctions are not devices here and LVS does not compare them. The
+* simulated extraction puts 35.8 fF of deep n-well on the anode to ground.
 .subckt hv_core_diode anode cathode
 Xjunction anode cathode sky130_fd_pr__diode_pw2nd_11v0 area=10 perim=0 rs_int=0
 .ends hv_core_diode

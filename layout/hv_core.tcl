@@ -213,7 +213,7 @@ proc mos {cell generator params} {
 }
 
 # pw2nd_11v0 junction in its own p-well inside deep n-well; the deep n-well
-# ring is tied to the cathode where the cathode wire crosses it
+# ring is tied to the anode where the anode wire crosses it
 proc junction {cell params} {
     generate $cell sky130_fd_pr__diode_pw2nd_11v0 $params
     load $cell
@@ -225,10 +225,10 @@ proc junction {cell params} {
     set ring [expr {-$h - 0.03}]
     set bottom [expr {-$h - 1.4}]
     vertical m1 0 $cy1 $bottom $::wire_m1
-    via mcon 0 $ring
     set ax [expr {$rx1 + 0.145}]
     set ay [expr {$ry1 + 0.145}]
     via mcon $ax $ay
+    via mcon $ax $ring
     vertical m1 $ax $ay $bottom $::wire_m1
     save $cell
     set ::terminal($cell,cathode) [list 0 $bottom $::wire_m1]
