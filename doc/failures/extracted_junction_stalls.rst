@@ -11,7 +11,11 @@ Cause. The same two model terms as in the schematic: the internal series
 resistance and the sidewall term once the junction conducts.
 
 Fix. The junction is drawn 3.16 x 3.16 um, so its area equals the schematic's
-10 um2, in which the sidewall was already folded. The build writes a copy of
-the extraction in which every junction has perim = 0 and rs_int = 0, and the
-hv_core configuration simulates that copy. LVS still compares each junction's
-area with the schematic's.
+10 um2. The build writes a copy of the extraction in which every junction has
+perim = 0 and rs_int = 0, and the hv_core configuration simulates that copy.
+The sidewall is not folded into the area, so the copy, like the schematic,
+leaves out 1.1 fF of zero-bias capacitance and 16 % of the saturation current
+of each junction. LVS still compares each junction's area with the
+schematic's. The deep n-well around each junction is no device in either
+netlist. Its junction to the substrate is added to the copy as a plain
+capacitor (see the note on the deep n-well capacitance).

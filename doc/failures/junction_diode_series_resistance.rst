@@ -11,8 +11,9 @@ term (perim) stalls the step when the junction turns on. The parasitic
 deep n-well models have both faults and no parameter that overrides them.
 
 Fix. Every high-pump diode is a pw2nd_11v0 with rs_int = 0, as the kit itself
-instantiates it inside its models, and with perim = 0 and the sidewall folded
-into the area (about 1 fF). The p-well to deep n-well and deep n-well to
-substrate junctions are modelled by pw2nd_11v0 instances of the same zero-bias
-capacitance (about 19 fF and 33 fF), so the well capacitance stays in the
-schematic.
+instantiates it inside its models, and with perim = 0, which leaves out 1.1 fF
+of sidewall capacitance and 16 % of the saturation current. The well
+junctions are not simulated as diodes. Each deep n-well is tied to its diode's
+anode, which shorts the p-well to deep n-well junction, and the simulated
+extraction carries the deep n-well to substrate junction as a plain 35.8 fF
+capacitor from the anode to ground, the kit's zero-bias value.

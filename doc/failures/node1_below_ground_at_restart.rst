@@ -3,7 +3,8 @@ High-pump node 1 below ground at a restart
 
 Seen on the hv_core bench at every corner: on the first phase-a falling edge
 after a side restarts, node 1 reaches -0.60 to -0.72 V against the plan's
-floor of -0.3 V, clamped only by its well junctions and the input diode.
+floor of -0.3 V, clamped only by the input diode and by its well junctions,
+which the schematic then held as pw2nd_11v0 diodes.
 
 Cause. With the output reset to 0 V, node 2 is held near one diode drop above
 the output, so during the first phase a node 1 dumps nearly all of its charge
