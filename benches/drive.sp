@@ -57,7 +57,7 @@ bcosine  fcos     0      v=(v(outp)-v(outn))*cos(2*3.14159265358979*1e4*(time-22
 +      v(xdut.xcore.xside_n_node1) v(xdut.xcore.xside_n_node2)
 +      v(xdut.xcore.xside_p_plate_a) v(xdut.xcore.xside_p_plate_b)
 +      v(xdut.xcore.xside_n_plate_a) v(xdut.xcore.xside_n_plate_b)
-+      v(xdut.skip_shifted) v(xdut.xsequencer.gated_clock) v(xdut.xsequencer.enable)
++      v(xdut.skip_shifted) v(xdut.reference_enable) v(xdut.xsequencer.gated_clock) v(xdut.xsequencer.enable)
 +      v(xdut.xsequencer.released) v(xdut.xsequencer.released_d)
 +      v(xdut.xsequencer.count_0) v(xdut.xsequencer.count_0_d)
 +      v(xdut.xsequencer.count_1) v(xdut.xsequencer.count_1_d)

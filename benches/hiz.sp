@@ -30,12 +30,26 @@ vholdn   holdn    0      pwl(0 0 20u 0 22u 6)
 rholdp   holdp    outp   1k
 rholdn   holdn    outn   1k
 
+* Every flip-flop's and latch's clock, data, asynchronous input and output
+* is saved for the state count.
 .save v(outp) v(outn) i(vholdp) i(vholdn)
++      v(hiz) v(power_down) v(vdd) v(xdut.clock_enable) v(xdut.reference_enable) v(xdut.skip)
++      v(xdut.skip_shifted) v(xdut.xclock.allow_n) v(xdut.xclock.allow_p) v(xdut.xclock.ck1_b)
++      v(xdut.xclock.ck2_b) v(xdut.xclock.running_n) v(xdut.xclock.running_p) v(xdut.xclock.skipping)
++      v(xdut.xclock.skipping_shifted) v(xdut.xregulator.clock_n) v(xdut.xregulator.clock_p)
++      v(xdut.xregulator.decision) v(xdut.xregulator.decision_shifted) v(xdut.xregulator.high_d)
++      v(xdut.xsequencer.count_0) v(xdut.xsequencer.count_0_d) v(xdut.xsequencer.count_1)
++      v(xdut.xsequencer.count_1_d) v(xdut.xsequencer.count_2) v(xdut.xsequencer.count_2_d)
++      v(xdut.xsequencer.enable) v(xdut.xsequencer.gated_clock) v(xdut.xsequencer.hiz_meta)
++      v(xdut.xsequencer.hiz_sync) v(xdut.xsequencer.power_down_meta)
++      v(xdut.xsequencer.power_down_sync) v(xdut.xsequencer.released) v(xdut.xsequencer.released_d)
 .tran 200n 80u uic
 
 .control
+set filetype=binary
 run
 rusage all
+write hiz.raw
 meas tran leak_p avg i(vholdp) from=60u to=80u
 meas tran leak_n avg i(vholdn) from=60u to=80u
 let leak_p_na = -leak_p*1e9

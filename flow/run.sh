@@ -12,8 +12,9 @@ work=$(cd "$work" && pwd)
 # The flow writes into its working folder, so it starts there afresh and
 # never in FLOW_HOME.
 rm -rf "${work:?}"/{logs,objects,reports,results}
-rm -f "$work"/{flow.log,report.log,figures.txt}
+rm -f "$work"/{flow.log,report.log,figures.txt,flow_seconds.txt}
 cd "$work"
+start=$(date +%s)
 
 orfs() {
     TMPDIR=/tmp make --no-print-directory --file="$FLOW_HOME/Makefile" \
@@ -38,4 +39,6 @@ if [ "$(grep -c ' = ' figures.txt 2> /dev/null)" != 3 ]; then
     echo "report failed, see $work/report.log" >&2
     exit 1
 fi
+# Elapsed time for the CI log's 2-core projection
+echo $(( $(date +%s) - start )) > flow_seconds.txt
 cat figures.txt

@@ -87,19 +87,29 @@ def storage_elements(subcircuits, top):
 # Logic levels
 # ----------------------------------------------------------------------------
 def logic_state(values, supply):
-    """1 above 70 % of the supply, 0 below 30 %, the previous state between; -1 before the first."""
-    state = np.where(values > 0.7 * supply, 1, np.where(values < 0.3 * supply, 0, -1))
-    known = np.where(state >= 0, np.arange(len(state)), 0)
+    """(state, code): code is 1 above 70 % of the supply, 0 below 30 % and -1 between; state holds
+    the last code through the band, -1 before the first."""
+    code = np.where(values > 0.7 * supply, 1, np.where(values < 0.3 * supply, 0, -1))
+    known = np.where(code >= 0, np.arange(len(code)), 0)
     np.maximum.accumulate(known, out=known)
-    filled = state[known]
-    filled[known == 0] = state[0]
-    return filled
+    state = code[known]
+    state[known == 0] = code[0]
+    return state, code
 
 
-def changes(time, state, start):
-    """[(time, new value)] of every change between known states from start on."""
+def changes(time, levels, start):
+    """[(earliest, latest, new value)] of every change between known states from start on. The
+    change happened after the last sample that still read the old level (earliest) and by the
+    first sample that read the new one (latest), so a long time step is never taken as a delay."""
+    state, code = levels
     index = np.nonzero((state[1:] != state[:-1]) & (state[1:] >= 0) & (state[:-1] >= 0))[0] + 1
-    return [(time[i], int(state[i])) for i in index if time[i] >= start]
+    found = []
+    for i in index:
+        if time[i] < start:
+            continue
+        old = np.nonzero(code[:i] == state[i - 1])[0]
+        found.append((time[old[-1]] if len(old) else time[0], time[i], int(state[i])))
+    return found
 
 
 def vector(vectors, node, points):
@@ -118,25 +128,27 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
     stray = []
     for path, model, clock, data, asynchronous, output in elements:
         kind, _, forced = ELEMENTS[model]
-        clock_state = logic_state(vector(vectors, clock, points), supply)
+        clock_levels = logic_state(vector(vectors, clock, points), supply)
         data_level = vector(vectors, data, points) > 0.5 * supply
-        async_state = logic_state(vector(vectors, asynchronous, points), supply)
-        output_state = logic_state(vector(vectors, output, points), supply)
-        rising = [t for t, value in changes(time, clock_state, 0.0) if value == 1]
-        for t, value in changes(time, output_state, start):
-            span = (time >= t - window) & (time <= t)
-            span[np.searchsorted(time, t)] = True
+        async_state, _ = logic_state(vector(vectors, asynchronous, points), supply)
+        output_levels = logic_state(vector(vectors, output, points), supply)
+        rising = [(low, high) for low, high, value in changes(time, clock_levels, 0.0) if value == 1]
+        for earliest, latest, value in changes(time, output_levels, start):
+            span = (time >= earliest - window) & (time <= latest)
             if value == forced and np.any(async_state[span] == 0):
                 continue
             if kind == LATCH:
-                if np.any(clock_state[span] == 0):
+                if np.any(clock_levels[0][span] == 0):
                     continue
             else:
-                edges = [edge for edge in rising if t - window <= edge <= t]
-                if any(data_level[max(np.searchsorted(time, edge) - 1, 0)] == bool(value)
-                       and async_state[np.searchsorted(time, edge)] == 1 for edge in edges):
+                # Data or a reset release that changes within the edge's own interval
+                # may be taken either way.
+                edges = [(time >= low) & (time <= high) for low, high in rising
+                         if high >= earliest - window and low <= latest]
+                if any(np.any(data_level[edge] == bool(value)) and np.any(async_state[edge] == 1)
+                       for edge in edges):
                     continue
-            stray.append((f"{path} {output}", t, value))
+            stray.append((f"{path} {output}", latest, value))
     return stray
 
 
@@ -144,8 +156,7 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
 # Plate cycles
 # ----------------------------------------------------------------------------
 def rising_edges(time, values, level):
-    state = logic_state(values, level)
-    return np.array([t for t, value in changes(time, state, 0.0) if value == 1])
+    return np.array([high for _, high, value in changes(time, logic_state(values, level), 0.0) if value == 1])
 
 
 def count_missing_cycles(vectors, clock_node, level_node, supply_node, plates, begin, end):

@@ -51,3 +51,39 @@ def test_empty_folder_fails(tmp_path):
 
 def test_other_tools_logs_are_left_out():
     assert "flow/logs" not in cpu_times.collect(CASES / "two")
+
+
+# ----------------------------------------------------------------------------
+# Bench totals and the 2-core projection
+# ----------------------------------------------------------------------------
+def test_runs_add_up_by_bench():
+    runs = {"spec/drive/tt": 300.0, "spec/drive/sample_2": 100.0, "spec/reset/tt": 60.0,
+            "faults/slow_reset/run/spec/reset/tt": 30.0, "spec/model/tt": None}
+    assert cpu_times.bench_totals(runs) == {"drive": 400.0, "reset": 60.0, "fault slow_reset: reset": 30.0}
+
+
+def test_projection_halves_the_ngspice_time_and_adds_the_serial_time(capsys):
+    assert cpu_times.main([str(CASES / "two"), "--build-seconds", "60", "--flow"]) == 0
+    line = [text for text in capsys.readouterr().out.splitlines() if text.startswith("total:")][0]
+    # 360 s of ngspice over 2 cores, and 30 + 6 + 6 + 120 + 60 s that run alone
+    assert "total: 6.0 CPU min" in line
+    assert "serial 3.7" in line
+    assert line.endswith("= 6.7 min")
+
+
+def test_serial_parts_are_read_from_the_report_and_the_flow():
+    assert cpu_times.serial_seconds(CASES / "two") == {"drc": 30.0, "lvs": 6.0, "pex": 6.0, "flow": 120.0}
+
+
+@pytest.mark.parametrize("case", ["cut", "flow_garbled"])
+def test_projection_without_its_inputs_fails(case):
+    assert cpu_times.main([str(CASES / case), "--build-seconds", "60", "--flow"]) == 1
+
+
+def test_missing_flow_time_fails_when_a_flow_ran(tmp_path):
+    (tmp_path / "drive/tt").mkdir(parents=True)
+    for name in ("run.log", "run.sp"):
+        (tmp_path / "drive/tt" / name).write_text((CASES / "two/drive/tt" / name).read_text())
+    (tmp_path / "report.json").write_text('{"checks": {}}')
+    assert cpu_times.main([str(tmp_path), "--build-seconds", "60", "--flow"]) == 1
+    assert cpu_times.main([str(tmp_path), "--build-seconds", "60"]) == 0

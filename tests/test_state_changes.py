@@ -95,6 +95,14 @@ def test_flip_against_the_data_at_an_edge_counts(tmp_path):
     assert figure(run(tmp_path, vectors), "state_changes") == 1
 
 
+def test_data_changing_with_the_edge_may_be_taken(tmp_path):
+    vectors = quiet(TIME)
+    vectors["d"] = steps(TIME, 0, [(200e-9, 1)])
+    assert figure(run(tmp_path, vectors), "state_changes") == 0
+    vectors["d"] = steps(TIME, 0, [(203e-9, 1)])
+    assert figure(run(tmp_path, vectors), "state_changes") == 1
+
+
 def test_change_long_after_the_edge_counts(tmp_path):
     vectors = quiet(TIME)
     vectors["q"] = steps(TIME, 0, [(215e-9, 1)])
@@ -113,6 +121,14 @@ def test_reset_clears_but_cannot_set(tmp_path):
     vectors["q"] = steps(TIME, 0, [(201e-9, 1), (501e-9, 0)])
     assert figure(run(tmp_path, vectors), "state_changes") == 0
     vectors["q"] = steps(TIME, 0, [(201e-9, 1), (501e-9, 0), (510e-9, 1)])
+    assert figure(run(tmp_path, vectors), "state_changes") == 1
+
+
+def test_reset_released_with_the_edge_may_capture(tmp_path):
+    vectors = quiet(TIME)
+    vectors["rb"] = steps(TIME, 0, [(200e-9, 1)])
+    assert figure(run(tmp_path, vectors), "state_changes") == 0
+    vectors["rb"] = steps(TIME, 0, [(205e-9, 1)])
     assert figure(run(tmp_path, vectors), "state_changes") == 1
 
 

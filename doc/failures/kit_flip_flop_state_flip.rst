@@ -19,6 +19,9 @@ node charge above the tolerance. Every restart now begins with phase b at all
 four corners.
 
 The sequencer's synthesised netlist met the same fault in the whole macro
-(false restarts and a stuck count), so its dfrtp_1 and dfstp_1 instances are
-simulated with these netlists too (cells/flip_flop.spice). The Liberty, the
-Icarus benches and the OpenROAD flow still use the kit's cells.
+(false restarts and a stuck count), and its dfrtp_1 and dfstp_1 were for a
+time simulated with these netlists. They no longer are: a netlist that will
+not be built showed other delays and ignored clock pulses that the kit's cell
+captures. The sequencer now simulates the kit's cells from Magic's extraction
+of their layouts, and the step control was changed instead
+(doc/failures/latch_flips_step_control.rst).

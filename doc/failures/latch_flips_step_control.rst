@@ -1,0 +1,68 @@
+Latches flipped by the step control
+===================================
+
+Seen on the drive bench at tt once the sequencer was simulated with the kit's
+dfrtp_1 and dfstp_1 from Magic's extraction of their layouts: the three count
+flip-flops fell from 1.8 V to 0.7 V and below within one 0.3 ns time step at
+18.0003, 89.5 and 103.0 us, each the first step after a rising edge of the
+clock source, with their clock, data and reset steady. ready fell three
+times, a side restarted, and the run read 11.4 for the edge ratio and
+53.4 uA of supply current. The high-impedance bench at tt and 27 C, whose
+time step may grow to 200 ns, showed the same fault deterministically: at
+18.0 us one 5.8 ns step stepped over the sequencer's clock edge, and hiz_sync
+fell to 0 with its data and reset high. The same run with Sparse in place of
+KLU gave the same four changes at the same times.
+
+Cause. The charge tolerance. ngspice's truncation check takes the larger of
+a node's charge and chgtol (10 fC by default) as its reference, and every
+gate and junction of a kit cell holds 0.5 to 3 fC. The step control is then
+blind to the cells' own switching, and a step that a logic edge falls into can
+end with a storage loop in the wrong state. The project's own flip-flops hide
+this with 20 fF on each storage node; the kit's cells have no such margin.
+
+Attempts. Each run is ``signoff sim`` with only the simulator options
+changed, on the extracted core, with ``scripts/state_changes.py`` counting
+output changes of every flip-flop and latch that no clock edge, data or
+asynchronous input explains, and missing high-pump plate cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options added to reltol=1e-3 klu
+     - bench and corner
+     - stray changes, missing cycles
+     - Newton iterations
+   * - method=trap (before)
+     - drive, tt
+     - 3 false restarts
+     - 173,973
+   * - method=trap xmu=0.3, which damps trapezoidal ringing
+     - drive, tt
+     - over 10 changes; outn not pumped (2.84 V)
+     - 180,737
+   * - method=gear
+     - drive, tt
+     - 1 change, 5 missing cycles
+     - 358,351
+   * - method=trap chgtol=1e-16
+     - drive, tt
+     - 0, 0
+     - 277,006
+   * - method=trap (before)
+     - hiz, tt, 27 C
+     - 4
+     - 22,799
+   * - method=trap chgtol=1e-15
+     - hiz, tt, 27 C
+     - 1
+     - 31,235
+   * - method=trap chgtol=1e-16
+     - hiz, tt, 27 C
+     - 0
+     - 39,203
+
+Fix. Every simulation of the macro runs with chgtol = 1e-16, so that the
+truncation check refers to each node's own charge. Damping (xmu) and gear
+integration do not help, because the fault is a step too long for the cells,
+not ringing. The cost is about 60 % more Newton iterations on the drive bench,
+which stays over its CPU allowance (signoff/pending).
