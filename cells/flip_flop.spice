@@ -1,10 +1,10 @@
 * ============================================================================
 * flip_flop.spice  -  flip-flops and a latch with asynchronous reset or set
 * ============================================================================
-* The kit's flip-flops carry no junction areas, so their storage nodes hold
-* less charge than the simulator's charge tolerance, and a long time step can
-* land a latch in its other state. Each storage node here carries 20 fF, which
-* keeps its charge above that tolerance.
+* Flip-flops and a latch of the analog blocks. Each storage node carries a
+* 20 fF MIM, which is part of the design and is drawn with the cell. The
+* capacitors were added while the simulator's charge tolerance hid nodes of
+* smaller charge (doc/failures/kit_flip_flop_state_flip.rst).
 .subckt flip_flop_reset clk d reset_b q vdd vss
 * clock and control inverters
 xclk_n  clkb   clk    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -36,15 +36,15 @@ xsf_p   sf     q      vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2
 xtg4_n  s1     clkb   sf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtg4_p  s1     clk    sf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire load
+* storage capacitors, 19.8 fF each, and the clock's wire load
 cw1  clkb   vss 2f
-cw2  ctl_i  vss 20f
-cw3  m1     vss 20f
-cw4  m2     vss 20f
-cw5  mf     vss 20f
-cw6  s1     vss 20f
-cw7  sf     vss 20f
-cw8  q      vss 20f
+xstore2 ctl_i  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore3 m1     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore4 m2     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore5 mf     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore6 s1     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore7 sf     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore8 q      vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends flip_flop_reset
 
 .subckt flip_flop_set clk d set_b q vdd vss
@@ -78,15 +78,15 @@ xsf_p   sf     q      vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2
 xtg4_n  s1     clkb   sf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtg4_p  s1     clk    sf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire load
+* storage capacitors, 19.8 fF each, and the clock's wire load
 cw1  clkb   vss 2f
-cw2  ctl_i  vss 20f
-cw3  m1     vss 20f
-cw4  m2     vss 20f
-cw5  mf     vss 20f
-cw6  s1     vss 20f
-cw7  sf     vss 20f
-cw8  q      vss 20f
+xstore2 ctl_i  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore3 m1     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore4 m2     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore5 mf     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore6 s1     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore7 sf     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore8 q      vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends flip_flop_set
 
 .subckt latch_set gate d set_b q vdd vss
@@ -112,11 +112,11 @@ xtg2_p  m1     gateb  mf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2
 xq_n    q      m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq_p    q      m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire load
+* storage capacitors, 19.8 fF each, and the gate's wire load
 cw1  gateb  vss 2f
-cw2  ctl_i  vss 20f
-cw3  m1     vss 20f
-cw4  m2     vss 20f
-cw5  mf     vss 20f
-cw6  q      vss 20f
+xstore2 ctl_i  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore3 m1     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore4 m2     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore5 mf     vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstore6 q      vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends latch_set
