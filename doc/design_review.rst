@@ -12,7 +12,9 @@ carried as an open item. No limit was eased. The first round gave R1 to R11, a
 second reading of the revised plan gave S1 to S5, and a later reading of the
 plan against its budgets gave C1. The first circuit was then read as built,
 which gave F0 to F11, and the plan changed after it was read once more, which
-gave G1 to G5.
+gave G1 to G5. The macro that met its specification was then read as built,
+its core layout and extraction included, which gave H1 to H8, and the plan
+changed after that was read once more, which gave J1 to J5.
 
 2. Findings
 ===========
@@ -252,6 +254,99 @@ section 3 says where that is kept.
        completed entry count sets it.
      - modes bench (hiz then power_down within the count), logic_bench,
        logic_reset
+   * - H1
+     - Each junction diode's deep n-well sat on its cathode, so the p-well to
+       deep n-well junction, the emitter of an unmodelled vertical PNP,
+       carried 15 to 56 % of every forward packet above 27 C.
+     - blocking
+     - Every deep n-well tied to its diode's anode in the layout script.
+     - hv_core DRC and LVS, every extracted row at every corner
+   * - H2
+     - The extraction counted each MIM's plate-to-plate capacitance twice
+       (the metal4 over metal3 term, 340 fF on a 63 x 63 um MIM, 4.3 % of a
+       stage).
+     - serious
+     - The simulated copy drops area x 84.03 aF/um2 between each MIM's
+       plates, with tests.
+     - tests/test_junction_netlist.py, every extracted row
+   * - H3
+     - The deep n-well capacitances were 2.6 times below the kit's, and two
+       notes disagreed.
+     - minor
+     - The kit's deep n-well to substrate capacitance (35.8 fF a well) on
+       each anode in the simulated copy; notes corrected.
+     - hvcore bench, capacitance per pump node listed in section 3
+   * - H4
+     - The whole-macro runs simulated the project's own flip-flops in place
+       of the kit's dfrtp_1 and dfstp_1 that are built.
+     - serious
+     - The sequencer simulated with the kit's cells from Magic's extraction
+       of their layouts; the own flip-flops stay only in the clock driver
+       and the regulator, their 20 fF as MIMs.
+     - drive and modes ready_falls, idle at ff_hot
+   * - H5
+     - The clock driver's run-capture flip-flop flipped with its inputs
+       steady and the high pump dropped whole cycles in 10 of 20 drive runs.
+     - serious
+     - chgtol = 1e-16, so the step control sees every cell's own charge
+       (doc/failures/latch_flips_step_control.rst); every whole-macro bench
+       counts stray flip-flop and latch changes and missing plate cycles.
+     - rows drive_state_held, drive_plate_cycles, modes_state_held,
+       modes_plate_cycles, idle_state_held, hiz_state_held
+   * - H6
+     - Losing VDD with an output pumped high takes the reset cascode's
+       gate-drain voltage to 6.6 V.
+     - serious
+     - Supply-loss bench; design change and datasheet rule as section 3
+       gives them.
+     - supply_loss bench at tt and ff_hot
+   * - H7
+     - The CI run did not fit a 2-core machine (266 CPU minutes, 138
+       minutes on 2 cores).
+     - serious
+     - Shorter drive, modes and idle runs; each bench's CPU time, the total
+       and the 2-core projection printed in the CI log.
+     - CI log
+   * - H8
+     - The locked corners' passives favoured the pump.
+     - minor
+     - The lock takes capacitors low at ss_cold and high at ff_cold and
+       ff_hot; the crossings add ss at 85 C and 1.62 V.
+     - every row; make crossings
+   * - J1
+     - The CPU budget could not reach 180 CPU minutes with the level rows,
+       the supply-loss bench and a step control that holds latches.
+     - blocking
+     - An allowance per bench; the levels checked in CI by short block
+       benches; the supply-loss bench at tt and ff_hot only.
+     - CI log
+   * - J2
+     - A divider whose every unit carries its share of the compensation is
+       either uncompensated or 3.2 nF.
+     - serious
+     - One MIM pair a tap, in that tap's ratio.
+     - trip rows at every level and corner
+   * - J3
+     - The supply-loss rule sat at the gate rating, and the bench would have
+       read an unsettled state.
+     - serious
+     - Figures read in the settled state; rule of at most 5.0 V held from
+       outside while VDD is absent.
+     - supply_loss bench, settled figures
+   * - J4
+     - Level 11 breaks the 3.3 V ceiling and puts an unselected tap above a
+       1.62 V well.
+     - minor
+     - Ceiling at the set point plus 0.3 V; the highest tap's switch in its
+       own well; shifters checked with Vmid at 3.5 V.
+     - hv_core at 3.5 V rows at ff_cold and ff_hot
+   * - J5
+     - The drawing plan gave the macro a second configuration of kind
+       analog under the models configuration's name, and a 3 x 3 array for
+       ten PNPs.
+     - minor
+     - The assembled macro gets its own configuration; a 3 x 4 PNP array.
+     - drawn blocks' configurations (not built yet)
 
 3. Status
 =========
