@@ -22,9 +22,13 @@ xbclk    clk_src  0 0 vlogic vlogic clk         sky130_fd_sc_hd__buf_2
 xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2
 xbhiz    hiz_src  0 0 vlogic vlogic hiz         sky130_fd_sc_hd__buf_2
 xbdrive  drv_src  0 0 vlogic vlogic drive       sky130_fd_sc_hd__buf_2
+vlevel1  lvl1_src 0      {vdd}
+vlevel0  lvl0_src 0      0
+xblevel1 lvl1_src 0 0 vlogic vlogic level_1     sky130_fd_sc_hd__buf_2
+xblevel0 lvl0_src 0 0 vlogic vlogic level_0     sky130_fd_sc_hd__buf_2
 
 * Macro, electrodes held at 6 V from 20 us
-xdut     vdd 0 clk power_down hiz drive outp outn ready gaylift_pump
+xdut     vdd 0 clk power_down hiz drive level_1 level_0 outp outn ready gaylift_pump
 vholdp   holdp    0      pwl(0 0 20u 0 22u 6)
 vholdn   holdn    0      pwl(0 0 20u 0 22u 6)
 rholdp   holdp    outp   1k

@@ -29,12 +29,16 @@ vlow     low_src  0      0
 xbclk    clk_src  0 0 vlogic vlogic clk         sky130_fd_sc_hd__buf_2
 xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2
 xblow    low_src  0 0 vlogic vlogic low         sky130_fd_sc_hd__buf_2
+vlevel1  lvl1_src 0      {vdd}
+vlevel0  lvl0_src 0      0
+xblevel1 lvl1_src 0 0 vlogic vlogic level_1     sky130_fd_sc_hd__buf_2
+xblevel0 lvl0_src 0 0 vlogic vlogic level_0     sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Macros and electrodes
 * ----------------------------------------------------------------------------
-xdut     vdd  0 clk power_down low low outp  outn  ready  gaylift_pump
-xquiet   vdd2 0 low power_down low low outp2 outn2 ready2 gaylift_pump
+xdut     vdd  0 clk power_down low low level_1 level_0 outp  outn  ready  gaylift_pump
+xquiet   vdd2 0 low power_down low low level_1 level_0 outp2 outn2 ready2 gaylift_pump
 cloadp   outp     0      10p
 cloadn   outn     0      10p
 cloadp2  outp2    0      10p

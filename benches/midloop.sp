@@ -28,6 +28,8 @@ xclock_buffer     clock_in     vss vss vbench vbench clk       sky130_fd_sc_hd__
 xenable_buffer    enable_in    vss vss vbench vbench enable    sky130_fd_sc_hd__buf_1
 xprecharge_buffer precharge_in vss vss vbench vbench precharge sky130_fd_sc_hd__buf_1
 xlow_buffer       vss          vss vss vbench vbench held_low  sky130_fd_sc_hd__buf_1
+xlevel_1_buffer   vbench       vss vss vbench vbench level_1   sky130_fd_sc_hd__buf_1
+xlevel_0_buffer   vss          vss vss vbench vbench level_0   sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Chain under test
@@ -35,7 +37,7 @@ xlow_buffer       vss          vss vss vbench vbench held_low  sky130_fd_sc_hd__
 * A zero-volt source splits the reference and regulator supply from the rest.
 vsense_regulator vdd vdd_regulator 0
 xreference vdd_regulator vss enable vref bias reference
-xregulator vdd_regulator vss clk enable vref bias vmid skip skip_shifted mid_regulator
+xregulator vdd_regulator vss clk enable level_1 level_0 vref bias vmid skip skip_shifted mid_regulator
 xdriver    vdd vss clk enable skip skip_shifted held_low held_low
 + phi1 phi2 phi1_shifted phi2_shifted phase_a_p phase_b_p phase_a_n phase_b_n feed_p feed_n clock_driver
 xpump      vdd vss phi1 phi2 phi1_shifted phi2_shifted precharge vmid mid_pump

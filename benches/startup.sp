@@ -15,8 +15,10 @@ vground vss 0 0
 * enable rises at 20 us, drops for 1 us at 40 us and rises again at 41 us
 venable enable_in 0 pwl(0 0 20u 0 20.1u {vdd} 40u {vdd} 40.1u 0 41u 0 41.1u {vdd})
 vclock  clock_in  0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
-xenable_buffer enable_in vss vss vdd vdd enable sky130_fd_sc_hd__buf_2
-xclock_buffer  clock_in  vss vss vdd vdd clk    sky130_fd_sc_hd__buf_2
+xenable_buffer  enable_in vss vss vdd vdd enable  sky130_fd_sc_hd__buf_2
+xclock_buffer   clock_in  vss vss vdd vdd clk     sky130_fd_sc_hd__buf_2
+xlevel_1_buffer vdd       vss vss vdd vdd level_1 sky130_fd_sc_hd__buf_2
+xlevel_0_buffer vss       vss vss vdd vdd level_0 sky130_fd_sc_hd__buf_2
 
 * vmid sits at VDD in power-down and near its set point once awake
 vvmid vmid_in 0 pwl(0 0 10u {vdd} 20u {vdd} 25u 3.0)
@@ -28,7 +30,7 @@ rvmid vmid_in vmid 1
 * A zero-volt source reads the supply of the two blocks apart from the buffers.
 vsense vdd vdd_block 0
 xreference vdd_block vss enable vref bias reference
-xregulator vdd_block vss clk enable vref bias vmid skip skip_shifted mid_regulator
+xregulator vdd_block vss clk enable level_1 level_0 vref bias vmid skip skip_shifted mid_regulator
 
 * ----------------------------------------------------------------------------
 * Settling and power-down current

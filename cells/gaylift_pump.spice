@@ -8,7 +8,7 @@
 .include hv_core.spice
 .include ../build/sequencer/sequencer.spice
 
-.subckt gaylift_pump vdd vss clk power_down hiz drive outp outn ready
+.subckt gaylift_pump vdd vss clk power_down hiz drive level_1 level_0 outp outn ready
 
 * Control
 xsequencer vdd vss clk power_down hiz drive clock_enable reference_enable precharge
@@ -16,7 +16,8 @@ xsequencer vdd vss clk power_down hiz drive clock_enable reference_enable precha
 
 * Reference and Vmid skip control
 xreference vdd vss reference_enable vref bias reference
-xregulator vdd vss clk reference_enable vref bias vmid skip skip_shifted mid_regulator
+xregulator vdd vss clk reference_enable level_1 level_0 vref bias vmid skip skip_shifted
++          mid_regulator
 
 * Clocks and mid pump
 xclock     vdd vss clk clock_enable skip skip_shifted run_p run_n

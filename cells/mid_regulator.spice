@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * Regulator
 * ----------------------------------------------------------------------------
-.subckt mid_regulator vdd vss clk enable vref bias vmid skip skip_shifted
+.subckt mid_regulator vdd vss clk enable level_1 level_0 vref bias vmid skip skip_shifted
 
 * ----------------------------------------------------------------------------
 * Enable inverter
@@ -19,12 +19,16 @@ xinvn enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * ----------------------------------------------------------------------------
 * The 5 V switch opens the divider in power-down. Its gate only reaches VDD,
 * which is enough because vmid is then held at VDD. The capacitors sit below
-* the switch, so both halves start discharged and the tap takes its share of
+* the switch, so both halves start discharged and each tap takes its share of
 * vmid at once when the switch closes.
 xswitch div_top enable_b vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* 40 units of 200 kOhm, 0.37 uA at 3.0 V. The tap at 16/40 puts the sampled
-* threshold near 2.96 V, so the mean of the skipping sawtooth sits near 3.0 V.
+* 40 units of 223 kOhm, 0.34 uA at 3.0 V. Each tap sits at vref/0.987 of its
+* set point, counted from ground: tap_10 at 16 units puts the sampled
+* threshold near 2.96 V and the mean of the skipping sawtooth near 3.0 V, and
+* tap_00 (20 units), tap_01 (17.75) and tap_11 (15) follow the same ratio.
+* Unit 23 is split at a quarter for tap_01, whose extra contact adds 0.3 %
+* of one unit.
 xr1   div_top  div_1    vss sky130_fd_pr__res_high_po_0p35 l=200
 xr2   div_1    div_2    vss sky130_fd_pr__res_high_po_0p35 l=200
 xr3   div_2    div_3    vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -44,13 +48,14 @@ xr16  div_15   div_16   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr17  div_16   div_17   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr18  div_17   div_18   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr19  div_18   div_19   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr20  div_19   div_20   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr21  div_20   div_21   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr20  div_19   tap_00   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr21  tap_00   div_21   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr22  div_21   div_22   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr23  div_22   div_23   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr24  div_23   tap      vss sky130_fd_pr__res_high_po_0p35 l=200
-xr25  tap      div_25   vss sky130_fd_pr__res_high_po_0p35 l=200
-xr26  div_25   div_26   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr23a div_22   tap_01   vss sky130_fd_pr__res_high_po_0p35 l=50
+xr23b tap_01   div_23   vss sky130_fd_pr__res_high_po_0p35 l=150
+xr24  div_23   tap_10   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr25  tap_10   tap_11   vss sky130_fd_pr__res_high_po_0p35 l=200
+xr26  tap_11   div_26   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr27  div_26   div_27   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr28  div_27   div_28   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr29  div_28   div_29   vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -66,10 +71,54 @@ xr38  div_37   div_38   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr39  div_38   div_39   vss sky130_fd_pr__res_high_po_0p35 l=200
 xr40  div_39   vss      vss sky130_fd_pr__res_high_po_0p35 l=200
 
-* 16 and 24 units of 0.21 pF in the resistors' ratio, 8.4 pF against their
-* own 0.9 pF, so the tap follows a full-strength cycle within a few ns
-xctop    div_top tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=16
-xcbottom tap     vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=24
+* Compensation, one pair a tap in its own ratio, 8.4 pF in 40 units of about
+* 0.21 pF against the string's own 0.9 pF, so the tap follows a full-strength
+* cycle within a few ns. A pair draws no net current from the string while
+* its profile is linear, so the four pairs do not load each other's taps.
+* Bottom plates are on the divider top and on ground.
+xc00_top    tap_00 div_top sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=20
+xc00_bottom tap_00 vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=20
+xc01_top    tap_01 div_top sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=17
+xc01_topq   tap_01 div_top sky130_fd_pr__cap_mim_m3_1 w=10 l=7.5
+xc01_bottom tap_01 vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=22
+xc01_botq   tap_01 vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=2.5
+xc10_top    tap_10 div_top sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=16
+xc10_bottom tap_10 vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=24
+xc11_top    tap_11 div_top sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=15
+xc11_bottom tap_11 vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=25
+
+* ----------------------------------------------------------------------------
+* Level decoder
+* ----------------------------------------------------------------------------
+xlevel_1_b level_1    vss vss vdd vdd level_1_b  sky130_fd_sc_hd__inv_1
+xlevel_0_b level_0    vss vss vdd vdd level_0_b  sky130_fd_sc_hd__inv_1
+xselect_00 level_1   level_0   vss vss vdd vdd select_00 sky130_fd_sc_hd__nor2_1
+xselect_01 level_1   level_0_b vss vss vdd vdd select_01 sky130_fd_sc_hd__nor2_1
+xselect_10 level_1_b level_0   vss vss vdd vdd select_10 sky130_fd_sc_hd__nor2_1
+xselect_11 level_1_b level_0_b vss vss vdd vdd select_11 sky130_fd_sc_hd__nor2_1
+xselect_00_b select_00 vss vss vdd vdd select_00_b sky130_fd_sc_hd__inv_1
+xselect_01_b select_01 vss vss vdd vdd select_01_b sky130_fd_sc_hd__inv_1
+xselect_10_b select_10 vss vss vdd vdd select_10_b sky130_fd_sc_hd__inv_1
+xselect_11_b select_11 vss vss vdd vdd select_11_b sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* Tap switches
+* ----------------------------------------------------------------------------
+* The selected tap sits near vref, where an NMOS gated from a 1.62 V supply
+* is barely on, so the lvt PMOS carries the tap (0.9 V of overdrive at ss and
+* -40 C). The NMOS carries the low taps while vmid is still near VDD after
+* wake-up. The gate only charges the preamplifier's input, so 1 um will do.
+xs00_n sense select_00   tap_00 vss    sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs01_n sense select_01   tap_01 vss    sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs10_n sense select_10   tap_10 vss    sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs11_n sense select_11   tap_11 vss    sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tap_00 is the highest tap and reaches 1.75 V with vmid at 3.5 V, above a
+* 1.62 V well, so its PMOS sits in its own n-well tied to tap_00. Every other
+* tap, and so the sense node, is always below tap_00.
+xs00_p sense select_00_b tap_00 tap_00 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs01_p sense select_01_b tap_01 vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs10_p sense select_10_b tap_10 vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs11_p sense select_11_b tap_11 vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Bias branch
@@ -83,8 +132,8 @@ xbdiode  sink_g   sink_g   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
-* tap on the output side, so comp_out falls when vmid is above its level
-xpa      comp_out tap      tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sense on the output side, so comp_out falls when vmid is above its level
+xpa      comp_out sense    tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb      amp_d    vref     tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The loads are lvt because a regular 1/2 um PMOS needs 1.14 V of Vsg at
@@ -134,7 +183,11 @@ xoff3    sink_g   enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.121
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-cw1  tap      vss 10f
+cw1  sense    vss 10f
+cw10 tap_00   vss 5f
+cw11 tap_01   vss 5f
+cw12 tap_10   vss 5f
+cw13 tap_11   vss 5f
 cw2  div_top  vss 10f
 cw3  sink_g   vss 10f
 cw4  enable_b vss 5f

@@ -20,8 +20,10 @@ rsupply supply vdd 1
 
 venable enable_in 0 pwl(0 0 500n 0 501n {vdd})
 vclock  clock_in  0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
-xenable_buffer enable_in 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
-xclock_buffer  clock_in  0 0 vdd vdd clk    sky130_fd_sc_hd__buf_4
+xenable_buffer  enable_in 0 0 vdd vdd enable  sky130_fd_sc_hd__buf_2
+xclock_buffer   clock_in  0 0 vdd vdd clk     sky130_fd_sc_hd__buf_4
+xlevel_1_buffer vdd       0 0 vdd vdd level_1 sky130_fd_sc_hd__buf_2
+xlevel_0_buffer 0         0 0 vdd vdd level_0 sky130_fd_sc_hd__buf_2
 
 vvmid vmid_in 0 pwl(0 {ramp_low} {t_rise} {ramp_low} {t_top} {ramp_high})
 rvmid vmid_in vmid 1
@@ -30,7 +32,7 @@ rvmid vmid_in vmid 1
 * Reference and regulator
 * ----------------------------------------------------------------------------
 xreference vdd 0 enable vref bias reference
-xregulator vdd 0 clk enable vref bias vmid skip skip_shifted mid_regulator
+xregulator vdd 0 clk enable level_1 level_0 vref bias vmid skip skip_shifted mid_regulator
 
 * ----------------------------------------------------------------------------
 * Run and figures

@@ -23,11 +23,17 @@ xbclk    clk_src  0 0 vlogic vlogic clk         sky130_fd_sc_hd__buf_2
 xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2
 xbhiz    hiz_src  0 0 vlogic vlogic hiz         sky130_fd_sc_hd__buf_2
 xbdrive  drv_src  0 0 vlogic vlogic drive       sky130_fd_sc_hd__buf_2
+* level 10 unless a run sets level (0 to 3)
+.param level = 2
+vlevel1  lvl1_src 0      {vdd*floor(level/2)}
+vlevel0  lvl0_src 0      {vdd*(level - 2*floor(level/2))}
+xblevel1 lvl1_src 0 0 vlogic vlogic level_1     sky130_fd_sc_hd__buf_2
+xblevel0 lvl0_src 0 0 vlogic vlogic level_0     sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Macro and electrodes
 * ----------------------------------------------------------------------------
-xdut     vdd 0 clk power_down hiz drive outp outn ready gaylift_pump
+xdut     vdd 0 clk power_down hiz drive level_1 level_0 outp outn ready gaylift_pump
 cloadp   outp     0      10p
 cloadn   outn     0      10p
 
