@@ -1,0 +1,2 @@
+gaylift_pump drive bench
+.end
