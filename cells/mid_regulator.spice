@@ -90,23 +90,23 @@ xc11_bottom tap_11 vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=25
 * ----------------------------------------------------------------------------
 * Level decoder
 * ----------------------------------------------------------------------------
-xlevel_1_b level_1    vss vss vdd vdd level_1_b  sky130_fd_sc_hd__inv_1
-xlevel_0_b level_0    vss vss vdd vdd level_0_b  sky130_fd_sc_hd__inv_1
-xselect_00 level_1   level_0   vss vss vdd vdd select_00 sky130_fd_sc_hd__nor2_1
-xselect_01 level_1   level_0_b vss vss vdd vdd select_01 sky130_fd_sc_hd__nor2_1
-xselect_10 level_1_b level_0   vss vss vdd vdd select_10 sky130_fd_sc_hd__nor2_1
-xselect_11 level_1_b level_0_b vss vss vdd vdd select_11 sky130_fd_sc_hd__nor2_1
-xselect_00_b select_00 vss vss vdd vdd select_00_b sky130_fd_sc_hd__inv_1
-xselect_01_b select_01 vss vss vdd vdd select_01_b sky130_fd_sc_hd__inv_1
-xselect_10_b select_10 vss vss vdd vdd select_10_b sky130_fd_sc_hd__inv_1
-xselect_11_b select_11 vss vss vdd vdd select_11_b sky130_fd_sc_hd__inv_1
+xlevel_1_b   level_1             vss vss vdd vdd level_1_b   sky130_fd_sc_hd__inv_1
+xlevel_0_b   level_0             vss vss vdd vdd level_0_b   sky130_fd_sc_hd__inv_1
+xselect_00   level_1   level_0   vss vss vdd vdd select_00   sky130_fd_sc_hd__nor2_1
+xselect_01   level_1   level_0_b vss vss vdd vdd select_01   sky130_fd_sc_hd__nor2_1
+xselect_10   level_1_b level_0   vss vss vdd vdd select_10   sky130_fd_sc_hd__nor2_1
+xselect_11   level_1_b level_0_b vss vss vdd vdd select_11   sky130_fd_sc_hd__nor2_1
+xselect_00_b select_00           vss vss vdd vdd select_00_b sky130_fd_sc_hd__inv_1
+xselect_01_b select_01           vss vss vdd vdd select_01_b sky130_fd_sc_hd__inv_1
+xselect_10_b select_10           vss vss vdd vdd select_10_b sky130_fd_sc_hd__inv_1
+xselect_11_b select_11           vss vss vdd vdd select_11_b sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Tap switches
 * ----------------------------------------------------------------------------
 * The selected tap sits near vref, where an NMOS gated from a 1.62 V supply
-* is barely on, so the lvt PMOS carries the tap (0.9 V of overdrive at ss and
-* -40 C). The NMOS carries the low taps while vmid is still near VDD after
+* is barely on, so the lvt PMOS carries it with its whole 1.18 V of gate
+* drive. The NMOS carries the low taps while vmid is still near VDD after
 * wake-up. The gate only charges the preamplifier's input, so 1 um will do.
 xs00_n sense select_00   tap_00 vss    sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs01_n sense select_01   tap_01 vss    sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
