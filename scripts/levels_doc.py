@@ -174,15 +174,19 @@ def cells(runs, blocks, limits):
                 for figure, *_ in FIGURES:
                     table[corner, code, figure] = "not run"
                 continue
+            found = runs[key] or {}
+            missing = [figure for figure, *_ in FIGURES if figure not in found]
             if runs[key] is None:
                 failures.append(f"level {code} at {corner}: the run left no log")
+            elif len(missing) == len(FIGURES):
+                failures.append(f"level {code} at {corner}: the run printed no figure")
+            elif missing:
+                failures.append(f"level {code} at {corner}: no {', '.join(missing)}")
             model = prediction(blocks, corner, code)
             for figure, words, unit, attribute in FIGURES:
-                value = None if runs[key] is None else runs[key].get(figure)
+                value = found.get(figure)
                 if value is None:
                     table[corner, code, figure] = "failed"
-                    if runs[key] is not None:
-                        failures.append(f"level {code} at {corner}: no {figure}")
                     continue
                 text = f"{value:.4g}"
                 if attribute:

@@ -79,6 +79,15 @@ def test_failed_and_missing_runs_are_shown():
     assert "level 00 at tt: no vmid_ripple_v" in failures
 
 
+def test_run_without_figures_is_one_failure(tmp_path):
+    shutil.copytree(CASES / "good/drive", tmp_path / "drive")
+    (tmp_path / "drive/tt_level_1.0").mkdir()
+    (tmp_path / "drive/tt_level_1.0/run.log").write_text("Circuit: gaylift_pump drive bench\n")
+    runs = levels_doc.drive_runs(tmp_path / "drive")
+    _, failures = levels_doc.cells(runs, levels_doc.block_runs(CASES / "good/blocks"), levels_doc.read_limits(LIMITS))
+    assert [line for line in failures if "level 01" in line] == ["level 01 at tt: the run printed no figure"]
+
+
 def test_figure_without_model_stands_alone():
     table, _ = record()
     assert table["tt", "10", "wake_us"] == "12"
