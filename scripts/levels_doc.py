@@ -34,6 +34,7 @@ FIGURES = (
     ("fundamental_v", "Fundamental of outp - outn",           "V",  "fundamental"),
     ("wake_us",       "Wake-up to 90 %",                      "us", None),
     ("supply_ua",     "Supply current",                       "uA", None),
+    ("ready_falls",   "False restarts (falls of ready)",      "",   None),
 )
 MODEL_FIGURES = ("model_vmid_open_v", "model_rout_kohm", "model_reservoir_pf", "model_alpha", "model_vd_v")
 
@@ -141,6 +142,8 @@ def bounds(limits, figure, corner, code, set_point):
     """(min, max) that a figure is judged against at one corner and level, or None."""
     if figure == "vmid_max_v":
         return None, set_point + CEILING_MARGIN
+    if figure == "ready_falls":
+        return None, 0
     if code != JUDGED_LEVEL or figure not in limits:
         return None
     low, high, corners = limits[figure]
@@ -219,7 +222,8 @@ def render(runs, blocks, limits):
         "level's own tap, so its alpha and diode drop are those fitted near 3.0 V.",
         "",
         "The specification's rows are judged at level 10 only. Vmid's highest value",
-        f"is judged at every level against the set point plus {CEILING_MARGIN:g} V.",
+        f"is judged at every level against the set point plus {CEILING_MARGIN:g} V, and",
+        "a run must never restart the sequencer.",
         "",
         "2. Figures",
         "==========",

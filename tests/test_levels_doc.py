@@ -54,6 +54,13 @@ def test_vmid_ceiling_at_every_level():
     assert "level 11 at tt: highest vmid 3.6 V, at most 3.5" in failures
 
 
+def test_false_restart_fails_at_every_level():
+    table, failures = record()
+    assert table["tt", "00", "ready_falls"] == "1 fails"
+    assert table["tt", "10", "ready_falls"] == "0"
+    assert "level 00 at tt: false restarts (falls of ready) 1, at most 0" in failures
+
+
 @pytest.mark.parametrize("code, trip", [("00", 2.3866), ("11", 3.173)])
 def test_model_takes_the_trip_of_its_own_level(code, trip):
     table, _ = record()
