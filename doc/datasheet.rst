@@ -27,7 +27,7 @@ The signal flow is shown below.
   power_down, hiz, drive --> sequencer --> enables, run_p/n, reset_p/n, precharge, ready
   clk --------------------> clock_driver --phi1/phi2 and shifted copies, skipped--> mid_pump --vmid--> hv_core
                                  |  '- phase and feed lines p/n (1.8 V) -------------------> hv_core
-  reference --vref--> mid_regulator (divider, comparator, latches) --skip--> clock_driver
+  reference --vref--> mid_regulator (divider taps set by level, comparator, latches) --skip--> clock_driver
   hv_core (drawn): per side, level shifters -> high pump -> outp/outn, stacked reset switch, vcas hold
 
 2. Ports
@@ -44,6 +44,9 @@ power_down input     asynchronous, high holds the macro off, high while vdd ramp
 hiz        input     high releases both outputs after an 8-cycle output reset,
                      low while vdd ramps
 drive      input     10 kHz, high pumps outp and resets outn, low the reverse
+level_1,   input     Vmid set point level[1:0]: 00 2.4 V, 01 2.7 V, 10 3.0 V
+level_0              (the specification's rows), 11 3.2 V; may change at any
+                     time
 outp, outn output    0 V or the high level, 10 pF each
 ready      output    high once the wake-up sequence has finished
 ========== ========= ===========================================================
@@ -70,6 +73,19 @@ power_down acts without the clock: its rising edge at once disables the
 reference, the comparator and the mid pump's driver rail, closes the precharge
 switch, stops both high pumps and asserts both resets, unless a completed
 high-impedance entry has already released the outputs.
+
+The level input (level_1, level_0) sets Vmid, and with it the output level,
+in four steps: 00 2.4 V, 01 2.7 V, 10 3.0 V and 11 3.2 V. Every figure of
+section 4 holds at level 10. A change of level takes effect at the
+comparator's next decision, within one clock cycle. Upward, the mid pump lifts
+Vmid at full strength and passes at most one cycle beyond the new set point.
+Downward, the mid pump skips until the load has drawn Vmid below the new set
+point, about 10 mV a microsecond. Each output keeps the highest level that its
+diodes were pumped to until its side's next reset, so the new level appears
+from each side's next rising edge. The level input is not synchronised, so a
+change costs at most one wrong decision, one cycle's step of Vmid. The
+comparator's trip at each level and the levels reached by the whole macro are
+recorded in doc/levels.rst.
 
 4. Electrical characteristics
 =============================

@@ -22,7 +22,7 @@ The signal flow is shown below.
  power_down, hiz, drive --> sequencer --> enables, run_p/n, reset_p/n, precharge, ready
  clk --------------------> clock_driver --two plate pairs on gated VDD, each skipped--> mid_pump (two halves) --vmid--> hv_core
                                 |  '- phase and feed lines p/n (1.8 V) -------------------> hv_core
- reference --vref--> mid_regulator (divider, comparator, two latches) --skip, skip_shifted--> clock_driver
+ reference --vref--> mid_regulator (divider taps set by level, comparator, two latches) --skip, skip_shifted--> clock_driver
  hv_core: per side, level shifters -> high pump -> outp/outn, stacked reset switch, vcas hold
 ```
 
@@ -38,6 +38,7 @@ The macro's ports are listed in the table below. Logic inputs are 1.8 V CMOS.
 | power_down | input | asynchronous, high holds the macro off, high while vdd ramps |
 | hiz | input | high releases both outputs after an 8-cycle output reset, low while vdd ramps |
 | drive | input | 10 kHz, high pumps outp and resets outn, low the reverse |
+| level_1, level_0 | input | Vmid set point level[1:0]: 00 2.4 V, 01 2.7 V, 10 3.0 V (the specification's rows), 11 3.2 V; may change at any time |
 | outp, outn | output | 0 V or the high level, 10 pF each |
 | ready | output | high once the wake-up sequence has finished |
 
