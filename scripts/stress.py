@@ -167,22 +167,57 @@ def worst_pairs(vectors, found):
     return worst
 
 
+def settled(vectors, tail):
+    """The vectors over the last `tail` seconds of the run."""
+    if "time" not in vectors:
+        raise StressError("the run saved no time vector")
+    time = vectors["time"]
+    keep = time >= time[-1] - tail
+    return {name: values[keep] for name, values in vectors.items()}
+
+
+def tail_seconds(text):
+    seconds = float(text)
+    if not seconds >= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a duration")
+    return seconds
+
+
+def named_raw(text):
+    """(case, path) from CASE=PATH, or ("", PATH)."""
+    case, separator, path = text.rpartition("=")
+    if separator and not re.fullmatch(r"[a-z][a-z0-9_]*", case):
+        raise argparse.ArgumentTypeError(f"{case!r} is not a case name")
+    return case, path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", required=True, help="the cells of the run")
     parser.add_argument("--deck", required=True, help="the deck that instantiates them")
-    parser.add_argument("--raw", required=True, help="the run's saved node voltages")
+    parser.add_argument("--raw", required=True, action="append", type=named_raw,
+                        help="the run's saved node voltages, as PATH or CASE=PATH (repeatable)")
+    parser.add_argument("--settled-tail", type=tail_seconds, metavar="SECONDS",
+                        help="also print settled_ figures over the last SECONDS of each run")
     args = parser.parse_args(argv)
+    lines = []
     try:
         texts = [Path(args.netlist).read_text(), Path(args.deck).read_text()]
         found = devices(*read_circuit(texts))
-        worst = worst_pairs(read_raw(args.raw), found)
+        for case, raw in args.raw:
+            prefix = f"{case}_" if case else ""
+            vectors = read_raw(raw)
+            spans = [("", vectors)]
+            if args.settled_tail is not None:
+                spans.append(("settled_", settled(vectors, args.settled_tail)))
+            for span, chosen in spans:
+                for figure, (volts, where) in worst_pairs(chosen, found).items():
+                    lines.append(f"{prefix}{span}{figure} = {volts:.4f}")
+                    lines.append(f"worst of {prefix}{span}{figure}: {where}")
     except (OSError, StressError) as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
-    for figure, (volts, where) in worst.items():
-        print(f"{figure} = {volts:.4f}")
-        print(f"worst of {figure}: {where}")
+    print("\n".join(lines))
     return 0
 
 
