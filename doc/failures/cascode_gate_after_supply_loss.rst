@@ -1,0 +1,31 @@
+Reset cascode overstressed after a supply loss
+==============================================
+
+Seen on the supply-loss bench at tt, on the extracted core: outp pumped to
+7.41 V, then VDD ramped from 1.8 V to 0 in 10 us with power_down never
+raised. The output kept its charge (7.38 V after 18 ms), while Vmid drained
+to 0 V within about 10 ms and vcas followed it to 0.61 V. The reset
+cascode's gate-drain voltage reached 6.77 V against its 5.5 V rating, and
+was still 6.06 V after 1 s. The end of the 10 us ramp showed nothing: Vmid
+and vcas were still near 3.0 V and 3.95 V there.
+
+Cause. The reset switch below the cascode takes its gate from reset, which
+falls with VDD, so nothing empties the output once VDD is gone. vcas is held
+only by its clamp to Vmid, a diode-connected PMOS that also discharges it
+whenever Vmid falls, so the cascode's gate follows Vmid down while its drain
+stays at the output level.
+
+Fix. The clamp now drains into its own node, vdd_lost, which an NMOS with
+its gate on VDD (Xpresent) holds at ground while VDD is up. Once VDD has
+fallen below that NMOS's threshold, vdd_lost floats up to vcas, which turns
+on a discharge NMOS (Xdischarge, 0.42/2 um) in parallel with each side's
+lower reset switch, and the clamp no longer discharges vcas into Vmid. The
+cascode keeps its gate near 3.9 V and the output is emptied through it within
+a few microseconds of VDD passing 0.7 V. In normal operation Xpresent takes
+the clamp's current to ground instead of back into Vmid.
+
+What no circuit can hold is left to the datasheet's rule: with VDD absent
+and a voltage held on an electrode from outside, vcas has no source and
+leaks to near 0 V, so the settled gate-drain voltage of the cascode
+approaches the held voltage. The rule allows at most 5.0 V held while VDD is
+absent, and the 6 V case of the supply-loss bench is printed as outside it.
