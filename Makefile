@@ -6,9 +6,9 @@ CONFIG   := signoff/gaylift_pump.toml
 KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ      := build/sequencer
-BENCHES  := drive modes model reset idle hiz startup refloop midloop midpump clockdrv
+BENCHES  := drive modes model supply_loss reset idle hiz startup refloop midloop midpump clockdrv
 
-.PHONY: all sequencer layout layout-image unit test signoff crossings offsets model-sweeps $(BENCHES) hvcore logic-bench logic-reset clean
+.PHONY: all sequencer layout layout-image unit test signoff crossings offsets supply-loss-corners model-sweeps $(BENCHES) hvcore logic-bench logic-reset clean
 
 all: sequencer layout
 
@@ -98,7 +98,7 @@ test: all unit signoff
 
 # One bench at the typical corner, nominal sample only, e.g. make drive
 $(BENCHES): all
-	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take about 8 CPU minutes alone, idle about 6, model about 3, the others 2 or less"
+	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take about 8 CPU minutes alone, idle about 6, model and supply_loss about 3, the others 2 or less"
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # hv_core alone, in its own configuration
@@ -118,6 +118,10 @@ crossings: all
 offsets: all
 	signoff sim $(CONFIG) drive --corner ss_cold,ff_hot --samples 0 --at drive_delay=$(OFFSETS) --out build/offsets/drive
 	signoff sim $(CONFIG) reset --corner ss_cold,ff_hot --samples 0 --at reset_delay=$(OFFSETS) --out build/offsets/reset
+
+# Supply-loss bench at the corners that CI leaves out
+supply-loss-corners: all
+	signoff sim $(CONFIG) supply_loss --corner ss_cold,ff_cold --samples 0
 
 # Model alone over supply, temperature, load and reservoir, recorded in doc/model.rst
 model-sweeps:

@@ -91,14 +91,15 @@ The two commands are these:
 
 `make` synthesises the sequencer with Yosys to sky130_fd_sc_hd cells and writes
 its SPICE netlist to build/sequencer/ (generated, never committed). Every bench
-can be run alone as `make BENCH` (drive, modes, model, reset, idle, hiz,
-startup, refloop, midloop, midpump, clockdrv, hvcore). The whole-macro benches take
-several CPU minutes each (section 5). `make logic-bench`, `make logic-reset`
+can be run alone as `make BENCH` (drive, modes, model, supply_loss, reset,
+idle, hiz, startup, refloop, midloop, midpump, clockdrv, hvcore). The
+whole-macro benches take several CPU minutes each (section 5). `make logic-bench`, `make logic-reset`
 and `make logic-flow` run the sequencer's Icarus testbench, its reset test and
 the stock OpenROAD flow. `make crossings` and `make offsets` run the records
 kept outside CI (doc/crossings.rst): the block benches at the specification's
 crossings, and the drive and reset benches with their edge stepped over one
-clock period. `make model-sweeps` runs the Python model alone over supply,
+clock period. `make supply-loss-corners` runs the supply-loss bench at
+ss_cold and ff_cold, which CI leaves out. `make model-sweeps` runs the Python model alone over supply,
 temperature, load and reservoir size (doc/model.rst).
 
 ## 4. Sign-off
