@@ -25,9 +25,9 @@ gaylift_pump supply-loss bench
 * ----------------------------------------------------------------------------
 * VDD falls from its level to 0 in 10 us, and the input buffers' supply with
 * it, as on a board that loses its one supply.
-vsupply  supply   0      pwl(0 0 2u {vdd} {t_fall} {vdd} {t_gone} 0)
+vsupply  supply   0      dc 0 pwl(0 0 2u {vdd} {t_fall} {vdd} {t_gone} 0)
 rsupply  supply   vdd    1
-vlogic   vlogic   0      pwl(0 0 2u {vdd} {t_fall} {vdd} {t_gone} 0)
+vlogic   vlogic   0      dc 0 pwl(0 0 2u {vdd} {t_fall} {vdd} {t_gone} 0)
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -35,11 +35,11 @@ vlogic   vlogic   0      pwl(0 0 2u {vdd} {t_fall} {vdd} {t_gone} 0)
 * Pumping cases wake at 2 us with drive high. The held cases stay in
 * power-down and enter high-impedance mode at 2.5 us instead. The clock stops
 * at t_clock, so nothing forces small steps once VDD is gone.
-vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n {t_clock/500n})
-vpd      pd_src   0      pwl(0 {vdd} 2u {vdd} 2.002u {pd_active} {t_trip} {pd_active}
+vclk     clk_src  0      dc 0 pulse(0 {vdd} 0 2n 2n 248n 500n {t_clock/500n})
+vpd      pd_src   0      dc 0 pwl(0 {vdd} 2u {vdd} 2.002u {pd_active} {t_trip} {pd_active}
 +                            {t_trip + 2n} {pd_tripped} {t_gone} 0)
-vhiz     hiz_src  0      pwl(0 0 2.5u 0 2.502u {vdd*hiz_mode} {t_fall} {vdd*hiz_mode} {t_gone} 0)
-vdrive   drv_src  0      pwl(0 {vdd} {t_fall} {vdd} {t_gone} 0)
+vhiz     hiz_src  0      dc 0 pwl(0 0 2.5u 0 2.502u {vdd*hiz_mode} {t_fall} {vdd*hiz_mode} {t_gone} 0)
+vdrive   drv_src  0      dc 0 pwl(0 {vdd} {t_fall} {vdd} {t_gone} 0)
 
 xbclk    clk_src  0 0 vlogic vlogic clk         sky130_fd_sc_hd__buf_2
 xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2
@@ -53,8 +53,9 @@ xdut     vdd 0 clk power_down hiz drive outp outn ready gaylift_pump
 cloadp   outp     0      10p
 cloadn   outn     0      10p
 
-* Electrode source on outp from 2 us before VDD starts to fall
-vhold    hold     0      pwl(0 0 {t_fall - 2u} 0 {t_fall - 1u} {held})
+* Electrode source on outp from 2 us before VDD starts to fall, and in the
+* settled state
+vhold    hold     0      dc {held} pwl(0 0 {t_fall - 2u} 0 {t_fall - 1u} {held})
 rhold    hold     outp   {r_hold}
 
 * ----------------------------------------------------------------------------
@@ -62,13 +63,12 @@ rhold    hold     outp   {r_hold}
 * ----------------------------------------------------------------------------
 * The breakpoints of this source hold the step to 50 ns while VDD is up, as
 * the 50 ns bound does in the drive bench. Once VDD is gone the step grows to
-* 0.1 s. A larger bound fails at the start: ngspice's smallest step is 1e-11
-* of the bound, and the first input edges need about 7 ps. vcas, the last
-* node to settle, is within 1 mV of its final value after 50 s at tt.
-vstep    step     0      pulse(0 1m 0 50n 50n 0 100n {t_gone/100n})
+* 5 ms, and the run goes on for 0.5 s, over the 10 ms in which Vmid drains.
+* Larger steps let trapezoidal integration throw an empty output to 9 V.
+vstep    step     0      dc 0 pulse(0 1m 0 50n 50n 0 100n {t_gone/100n})
 rstep    step     0      1k
 
-.tran 50n 60 0 0.1 uic
+.tran 50n 0.5 0 5m uic
 
 .control
 set filetype=binary
@@ -116,26 +116,32 @@ foreach case detected undetected held_6v held_5v
   rusage all
   write {$case}.raw
 
-* Output level before the fall, highest output once VDD is gone, the
-* settled outp, vcas and Vmid at the end of the run, and the cascode margin
+* Output level before the fall, highest output once VDD is gone, and the
+* cascode margin over the run
   let fall = falls[index]
   let gone = fall + 10e-6
-  let last = length(time) - 1
   let level_v = vecmax(v(outp)*(time le fall))
   let after = time ge gone
   let out_gone_v = max(vecmax(v(outp)*after), vecmax(v(outn)*after))
-  let settled_outp_v = v(outp)[last]
-  let settled_vcas_v = v(xdut.xcore.vcas)[last]
-  let settled_vmid_v = v(xdut.vmid)[last]
   let gap_p = v(outp) - v(xdut.xcore.vcas)
   let gap_n = v(outn) - v(xdut.xcore.vcas)
   let cascode_margin_v = 5 - max(vecmax(gap_p), vecmax(gap_n))
   echo "{$case}_level_v = $&level_v"
   echo "{$case}_out_gone_v = $&out_gone_v"
+  echo "{$case}_cascode_margin_v = $&cascode_margin_v"
+
+* Settled state: a DC operating point with VDD at 0 and only the electrode
+* source up. Its vcas agrees within 1 mV with the end of a 100 s run at tt.
+* Were it to fall back on ngspice's transient operating point, vcas would
+* stay near 0 V and the settled figures would err high, never low.
+  op
+  write {$case}_settled.raw
+  let settled_outp_v = v(outp)
+  let settled_vcas_v = v(xdut.xcore.vcas)
+  let settled_vmid_v = v(xdut.vmid)
   echo "{$case}_settled_outp_v = $&settled_outp_v"
   echo "{$case}_settled_vcas_v = $&settled_vcas_v"
   echo "{$case}_settled_vmid_v = $&settled_vmid_v"
-  echo "{$case}_cascode_margin_v = $&cascode_margin_v"
 
   let index = index + 1
   destroy all

@@ -88,7 +88,9 @@ def devices(subcircuits, top):
 # Raw file
 # ----------------------------------------------------------------------------
 def read_raw(path):
-    """{lower-case vector name: array} of the first plot of an ngspice raw file, binary or ASCII."""
+    """{lower-case vector name: array} of the first plot of an ngspice raw file, binary or ASCII.
+
+    A transient needs two points at least, an operating point one."""
     data = Path(path).read_bytes()
     header_end = max(data.find(b"Binary:\n"), data.find(b"Values:\n"))
     if header_end < 0:
@@ -103,7 +105,8 @@ def read_raw(path):
         raise StressError(f"{path} holds a complex plot, not a transient")
     listing = header.split("\nVariables:", 1)
     names = re.findall(r"(?m)^[ \t]*\d+[ \t]+(\S+)[ \t]+\S+", listing[1]) if len(listing) == 2 else []
-    if len(names) != count or points < 2:
+    least = 1 if fields.get("Plotname", "").strip() == "Operating Point" else 2
+    if len(names) != count or points < least:
         raise StressError(f"{path} lists {len(names)} of {count} variables and {points} points")
     body = data[header_end + len("Binary:\n"):]
     if data[header_end:].startswith(b"Binary:"):
@@ -167,22 +170,6 @@ def worst_pairs(vectors, found):
     return worst
 
 
-def settled(vectors, tail):
-    """The vectors over the last `tail` seconds of the run."""
-    if "time" not in vectors:
-        raise StressError("the run saved no time vector")
-    time = vectors["time"]
-    keep = time >= time[-1] - tail
-    return {name: values[keep] for name, values in vectors.items()}
-
-
-def tail_seconds(text):
-    seconds = float(text)
-    if not seconds >= 0:
-        raise argparse.ArgumentTypeError(f"{text} is not a duration")
-    return seconds
-
-
 def named_raw(text):
     """(case, path) from CASE=PATH, or ("", PATH)."""
     case, separator, path = text.rpartition("=")
@@ -197,8 +184,6 @@ def main(argv=None):
     parser.add_argument("--deck", required=True, help="the deck that instantiates them")
     parser.add_argument("--raw", required=True, action="append", type=named_raw,
                         help="the run's saved node voltages, as PATH or CASE=PATH (repeatable)")
-    parser.add_argument("--settled-tail", type=tail_seconds, metavar="SECONDS",
-                        help="also print settled_ figures over the last SECONDS of each run")
     args = parser.parse_args(argv)
     lines = []
     try:
@@ -206,14 +191,9 @@ def main(argv=None):
         found = devices(*read_circuit(texts))
         for case, raw in args.raw:
             prefix = f"{case}_" if case else ""
-            vectors = read_raw(raw)
-            spans = [("", vectors)]
-            if args.settled_tail is not None:
-                spans.append(("settled_", settled(vectors, args.settled_tail)))
-            for span, chosen in spans:
-                for figure, (volts, where) in worst_pairs(chosen, found).items():
-                    lines.append(f"{prefix}{span}{figure} = {volts:.4f}")
-                    lines.append(f"worst of {prefix}{span}{figure}: {where}")
+            for figure, (volts, where) in worst_pairs(read_raw(raw), found).items():
+                lines.append(f"{prefix}{figure} = {volts:.4f}")
+                lines.append(f"worst of {prefix}{figure}: {where}")
     except (OSError, StressError) as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1

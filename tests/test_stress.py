@@ -62,13 +62,11 @@ def test_netlist_without_rated_devices_fails(tmp_path):
         stress.worst_pairs(stress.read_raw(CASES / "run.rawtext"), found)
 
 
-def run_script(*raws, settled_tail=None):
+def run_script(*raws):
     command = [sys.executable, str(ROOT / "scripts/stress.py"), "--netlist", str(CASES / "cells.spice"),
                "--deck", str(CASES / "deck.sp")]
     for raw in raws:
         command += ["--raw", raw]
-    if settled_tail is not None:
-        command += ["--settled-tail", str(settled_tail)]
     return subprocess.run(command, capture_output=True, text=True)
 
 
@@ -77,31 +75,23 @@ def printed(done):
             (line.partition(" = ") for line in done.stdout.splitlines() if " = " in line)}
 
 
-# Settled window and named cases
-def test_settled_window_reads_only_the_last_point():
-    done = run_script(f"held={CASES / 'run.rawtext'}", settled_tail=0.5e-6)
-    assert done.returncode == 0
-    result = printed(done)
-    assert result["held_gate_stress_v"] == pytest.approx(5.0, abs=1e-9)
-    assert result["held_settled_gate_stress_v"] == pytest.approx(3.0, abs=1e-9)
-    assert result["held_settled_drain_stress_v"] == pytest.approx(4.0, abs=1e-9)
-    assert result["held_settled_cap_stress_v"] == pytest.approx(2.0, abs=1e-9)
-
-
-def test_settled_window_from_the_peak_keeps_it():
-    result = printed(run_script(f"held={CASES / 'run.rawtext'}", settled_tail=1.5e-6))
-    assert result["held_settled_gate_stress_v"] == pytest.approx(5.0, abs=1e-9)
-    assert result["held_settled_cap_stress_v"] == pytest.approx(9.0, abs=1e-9)
+# Operating points and named cases
+def test_operating_point_reads_its_one_point():
+    result = figures(raw="settled.rawtext")
+    assert result["gate_stress_v"] == pytest.approx(3.0, abs=1e-9)
+    assert result["drain_stress_v"] == pytest.approx(4.0, abs=1e-9)
+    assert result["cap_stress_v"] == pytest.approx(2.0, abs=1e-9)
 
 
 def test_cases_keep_their_own_figures():
-    result = printed(run_script(f"first={CASES / 'run.rawtext'}", f"second={CASES / 'settled.rawtext'}"))
-    assert result["first_gate_stress_v"] == pytest.approx(5.0, abs=1e-9)
-    assert result["second_gate_stress_v"] == pytest.approx(3.0, abs=1e-9)
-    assert result["second_cap_stress_v"] == pytest.approx(2.0, abs=1e-9)
-    result = printed(run_script(f"second={CASES / 'settled.rawtext'}", f"first={CASES / 'run.rawtext'}"))
-    assert result["first_gate_stress_v"] == pytest.approx(5.0, abs=1e-9)
-    assert result["second_gate_stress_v"] == pytest.approx(3.0, abs=1e-9)
+    result = printed(run_script(f"held={CASES / 'run.rawtext'}", f"held_settled={CASES / 'settled.rawtext'}"))
+    assert result["held_gate_stress_v"] == pytest.approx(5.0, abs=1e-9)
+    assert result["held_cap_stress_v"] == pytest.approx(9.0, abs=1e-9)
+    assert result["held_settled_gate_stress_v"] == pytest.approx(3.0, abs=1e-9)
+    assert result["held_settled_cap_stress_v"] == pytest.approx(2.0, abs=1e-9)
+    result = printed(run_script(f"held_settled={CASES / 'settled.rawtext'}", f"held={CASES / 'run.rawtext'}"))
+    assert result["held_gate_stress_v"] == pytest.approx(5.0, abs=1e-9)
+    assert result["held_settled_gate_stress_v"] == pytest.approx(3.0, abs=1e-9)
 
 
 def test_plain_raw_keeps_the_plain_names():
@@ -109,12 +99,12 @@ def test_plain_raw_keeps_the_plain_names():
     assert set(result) == {"gate_stress_v", "drain_stress_v", "cap_stress_v"}
 
 
-@pytest.mark.parametrize("raws, settled_tail", [
-    ([f"held={CASES / 'run.rawtext'}"], -1e-6),
-    ([f"held={CASES / 'run.rawtext'}", f"cut={CASES / 'cut.rawtext'}"], None),
-    ([f"Held case={CASES / 'run.rawtext'}"], None),
+@pytest.mark.parametrize("raws", [
+    [f"held={CASES / 'one_point.rawtext'}"],
+    [f"held={CASES / 'run.rawtext'}", f"cut={CASES / 'cut.rawtext'}"],
+    [f"Held case={CASES / 'run.rawtext'}"],
 ])
-def test_bad_case_or_window_fails(raws, settled_tail):
-    done = run_script(*raws, settled_tail=settled_tail)
+def test_bad_case_or_short_transient_fails(raws):
+    done = run_script(*raws)
     assert done.returncode != 0
     assert "stress_v =" not in done.stdout
