@@ -19,13 +19,15 @@ Fix. The clamp now drains into its own node, vdd_lost, which an NMOS with
 its gate on VDD (Xpresent) holds at ground while VDD is up. Once VDD has
 fallen below that NMOS's threshold, vdd_lost floats up to vcas, which turns
 on a discharge NMOS (Xdischarge, 0.42/2 um) in parallel with each side's
-lower reset switch, and the clamp no longer discharges vcas into Vmid. The
-cascode keeps its gate near 3.9 V and the output is emptied through it within
-a few microseconds of VDD passing 0.7 V. In normal operation Xpresent takes
-the clamp's current to ground instead of back into Vmid.
+lower reset switch, and the clamp no longer discharges vcas into Vmid. On
+the schematic at ff_hot, vdd_lost rises as VDD passes 0.43 V, outp falls
+below 1 V 3 us later, and vcas still holds 3.6 V after 1 ms. The largest
+gate stress of that case is 4.36 V at tt and 4.65 V at ff_hot, both on
+devices away from the reset stack.
 
-What no circuit can hold is left to the datasheet's rule: with VDD absent
+What no circuit can hold is left to the datasheet's rule. With VDD absent
 and a voltage held on an electrode from outside, vcas has no source and
-leaks to near 0 V, so the settled gate-drain voltage of the cascode
-approaches the held voltage. The rule allows at most 5.0 V held while VDD is
-absent, and the 6 V case of the supply-loss bench is printed as outside it.
+leaks away, so the settled gate-drain voltage of the cascode approaches the
+held voltage: 4.81 V at tt and 5.00 V at ff_hot for 5.0 V held, 5.75 V and
+6.00 V for 6 V held. The rule allows at most 5.0 V held while VDD is absent,
+and the 6 V case of the supply-loss bench is printed as outside it.
