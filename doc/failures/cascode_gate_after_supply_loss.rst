@@ -25,6 +25,15 @@ below 1 V 3 us later, and vcas still holds 3.6 V after 1 ms. The largest
 gate stress of that case is 4.36 V at tt and 4.65 V at ff_hot, both on
 devices away from the reset stack.
 
+While VDD is up, Xpresent takes the clamp's current to ground instead of
+back into Vmid. The drive bench at tt on the schematic moved from 7.550 to
+7.540 V of settled level, with Vmid's peaks 13 to 19 mV lower in the two
+measured half-periods; supply current (30.53 and 30.50 uA), wake-up
+(11.30 us), edge ratio (29.7 and 30.1) and fundamental (9.380 V) held. A
+clamp of 3 um instead of 2 um gave 7.547 V but 11.78 us and 31.04 uA, so
+these differences are of the size that the comparator's skip pattern alone
+makes.
+
 What no circuit can hold is left to the datasheet's rule. With VDD absent
 and a voltage held on an electrode from outside, vcas has no source and
 leaks away, so the settled gate-drain voltage of the cascode approaches the
