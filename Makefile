@@ -6,9 +6,9 @@ CONFIG   := signoff/gaylift_pump.toml
 KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE:= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ      := build/sequencer
-BENCHES  := drive modes model reset idle hiz startup refloop midloop midpump clockdrv
+BENCHES  := drive modes model supply_loss reset idle hiz startup refloop midloop midpump clockdrv
 
-.PHONY: all sequencer layout layout-image unit test signoff crossings offsets levels model-sweeps $(BENCHES) hvcore logic-bench logic-reset clean
+.PHONY: all sequencer layout layout-image unit test signoff crossings offsets levels supply-loss-corners model-sweeps $(BENCHES) hvcore logic-bench logic-reset clean
 
 all: sequencer layout
 
@@ -106,7 +106,7 @@ test: all unit signoff
 
 # One bench at the typical corner, nominal sample only, e.g. make drive
 $(BENCHES): all
-	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take about 8 CPU minutes alone, idle about 6, model about 3, the others 2 or less"
+	@echo "signoff sim: bench $@ at tt, nominal sample only; drive and modes take about 8 CPU minutes alone, idle about 6, model and supply_loss about 3, the others 2 or less"
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # hv_core alone, in its own configuration
@@ -140,6 +140,10 @@ levels: all
 	$(PYTHON) scripts/levels_doc.py --drive build/levels/drive/spec/drive --blocks build/levels/blocks/spec \
 	    --limits signoff/gaylift_pump.limits.toml --output doc/levels.rst || status=1; \
 	exit $$status
+
+# Supply-loss bench at the corners that CI leaves out
+supply-loss-corners: all
+	signoff sim $(CONFIG) supply_loss --corner ss_cold,ff_cold --samples 0
 
 # Model alone over supply, temperature, load and reservoir, recorded in doc/model.rst
 model-sweeps:

@@ -88,7 +88,9 @@ def devices(subcircuits, top):
 # Raw file
 # ----------------------------------------------------------------------------
 def read_raw(path):
-    """{lower-case vector name: array} of the first plot of an ngspice raw file, binary or ASCII."""
+    """{lower-case vector name: array} of the first plot of an ngspice raw file, binary or ASCII.
+
+    A transient needs two points at least, an operating point one."""
     data = Path(path).read_bytes()
     header_end = max(data.find(b"Binary:\n"), data.find(b"Values:\n"))
     if header_end < 0:
@@ -103,7 +105,8 @@ def read_raw(path):
         raise StressError(f"{path} holds a complex plot, not a transient")
     listing = header.split("\nVariables:", 1)
     names = re.findall(r"(?m)^[ \t]*\d+[ \t]+(\S+)[ \t]+\S+", listing[1]) if len(listing) == 2 else []
-    if len(names) != count or points < 2:
+    least = 1 if fields.get("Plotname", "").strip() == "Operating Point" else 2
+    if len(names) != count or points < least:
         raise StressError(f"{path} lists {len(names)} of {count} variables and {points} points")
     body = data[header_end + len("Binary:\n"):]
     if data[header_end:].startswith(b"Binary:"):
@@ -167,22 +170,34 @@ def worst_pairs(vectors, found):
     return worst
 
 
+def named_raw(text):
+    """(case, path) from CASE=PATH, or ("", PATH)."""
+    case, separator, path = text.rpartition("=")
+    if separator and not re.fullmatch(r"[a-z][a-z0-9_]*", case):
+        raise argparse.ArgumentTypeError(f"{case!r} is not a case name")
+    return case, path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", required=True, help="the cells of the run")
     parser.add_argument("--deck", required=True, help="the deck that instantiates them")
-    parser.add_argument("--raw", required=True, help="the run's saved node voltages")
+    parser.add_argument("--raw", required=True, action="append", type=named_raw,
+                        help="the run's saved node voltages, as PATH or CASE=PATH (repeatable)")
     args = parser.parse_args(argv)
+    lines = []
     try:
         texts = [Path(args.netlist).read_text(), Path(args.deck).read_text()]
         found = devices(*read_circuit(texts))
-        worst = worst_pairs(read_raw(args.raw), found)
+        for case, raw in args.raw:
+            prefix = f"{case}_" if case else ""
+            for figure, (volts, where) in worst_pairs(read_raw(raw), found).items():
+                lines.append(f"{prefix}{figure} = {volts:.4f}")
+                lines.append(f"worst of {prefix}{figure}: {where}")
     except (OSError, StressError) as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
-    for figure, (volts, where) in worst.items():
-        print(f"{figure} = {volts:.4f}")
-        print(f"worst of {figure}: {where}")
+    print("\n".join(lines))
     return 0
 
 
