@@ -33,6 +33,11 @@ xbpd     pd_src   0 0 vlogic vlogic power_down  sky130_fd_sc_hd__buf_2
 xbhiz    hiz_src  0 0 vlogic vlogic hiz         sky130_fd_sc_hd__buf_2
 xbdrive  drv_src  0 0 vlogic vlogic drive       sky130_fd_sc_hd__buf_2
 
+* level 10
+vlevel0  lvl0_src 0      0
+xblevel1 vlogic   0 0 vlogic vlogic level_1     sky130_fd_sc_hd__buf_2
+xblevel0 lvl0_src 0 0 vlogic vlogic level_0     sky130_fd_sc_hd__buf_2
+
 * ----------------------------------------------------------------------------
 * Top level written out
 * ----------------------------------------------------------------------------
@@ -42,7 +47,7 @@ xsequencer  vdd_sequencer 0 clk power_down hiz drive clock_enable reference_enab
 +           run_p run_n reset_p reset_n ready sequencer
 
 xreference  vdd_reference 0 reference_enable vref bias reference
-xregulator  vdd_regulator 0 clk reference_enable vref bias vmid_regulator skip skip_shifted
+xregulator  vdd_regulator 0 clk reference_enable level_1 level_0 vref bias vmid_regulator skip skip_shifted
 +           mid_regulator
 
 xclock      vdd_clock 0 clk clock_enable skip skip_shifted run_p run_n

@@ -372,6 +372,18 @@ Clock. clk is a 2 MHz square wave. It may run in power-down. With clk stopped
 the outputs stay reset, and a high-impedance entry completes only once clk
 runs.
 
+Supply loss. power_down must be raised before vdd falls below 1.5 V, as a
+brown-out detector would do it, so that both outputs are reset while the
+reset switches still have their gate drive. Without it a pumped output keeps
+its charge while the reset cascode's gate follows Vmid down, and the
+cascode's gate-drain voltage passes its 5.5 V rating (6.77 V at tt on the
+supply-loss bench, extracted core). While vdd is absent, at most 5.0 V may be
+held on an electrode from outside: the cascode's gate then has no source and
+discharges, and the held voltage settles across the cascode's gate (4.81 V at
+tt and 5.00 V at ff_hot for 5.0 V held, 5.75 V and 6.00 V for 6 V held, on
+the schematic). doc/failures/cascode_gate_after_supply_loss.rst gives the
+circuit that removes the first condition, which is not yet drawn.
+
 7. Layout
 =========
 

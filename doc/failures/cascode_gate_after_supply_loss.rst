@@ -15,11 +15,20 @@ only by its clamp to Vmid, a diode-connected PMOS that also discharges it
 whenever Vmid falls, so the cascode's gate follows Vmid down while its drain
 stays at the output level.
 
-Fix. The clamp now drains into its own node, vdd_lost, which an NMOS with
+Fix, simulated on a copy of the schematic and not drawn yet. The drawn core,
+which every whole-macro bench simulates, still has the old clamp, so the
+supply-loss rows of the undetected case stay open (signoff/pending) until the
+three devices below are added to cells/hv_core.spice and layout/hv_core.tcl
+together: Xpresent (nfet_g5v0d10v5 0.42/0.5 um, drain vdd_lost, gate vdd,
+source and body vss), one Xdischarge a side (nfet_g5v0d10v5 0.42/2 um, drain
+the side's lower node, gate vdd_lost, source and body vss), and Xclamp's
+drain moved from vmid to vdd_lost.
+
+The clamp would drain into its own node, vdd_lost, which an NMOS with
 its gate on VDD (Xpresent) holds at ground while VDD is up. Once VDD has
 fallen below that NMOS's threshold, vdd_lost floats up to vcas, which turns
-on a discharge NMOS (Xdischarge, 0.42/2 um) in parallel with each side's
-lower reset switch, and the clamp no longer discharges vcas into Vmid. On
+on a discharge NMOS in parallel with each side's lower reset switch, and the
+clamp no longer discharges vcas into Vmid. On
 the schematic at ff_hot, vdd_lost rises as VDD passes 0.43 V, outp falls
 below 1 V 3 us later, and vcas still holds 3.6 V after 1 ms. The largest
 gate stress of that case is 4.36 V at tt and 4.65 V at ff_hot, both on
