@@ -57,7 +57,7 @@ def plot_outputs(runs, path):
     for axis, corner in zip(axes, ("tt", "ss_cold")):
         vectors = runs[corner][0]
         time_us = vectors["time"] * 1e6
-        shown = (time_us >= 55) & (time_us <= 160)
+        shown = (time_us >= 17) & (time_us <= 122)
         axis.plot(time_us[shown], vectors["outp"][shown], label="outp", linewidth=1)
         axis.plot(time_us[shown], vectors["outn"][shown], label="outn", linewidth=1)
         axis.set_title(corner, fontsize=9)
@@ -75,10 +75,10 @@ def plot_wake(runs, path):
     for corner in CORNERS:
         vectors = runs[corner][0]
         time_us = vectors["time"] * 1e6
-        shown = time_us <= 40
+        shown = time_us <= 32
         axis.plot(time_us[shown], vectors["xdut.vmid"][shown], label=corner, linewidth=1)
-    axis.axvline(10, color="grey", linewidth=0.6, linestyle="--")
-    axis.set_xlabel("time (us), power_down falls at 10 us")
+    axis.axvline(2, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("time (us), power_down falls at 2 us")
     axis.set_ylabel("Vmid (V)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
