@@ -117,48 +117,11 @@ xallow_n  run_n clock_enable          vss vss vdd vdd allow_n     sky130_fd_sc_h
 xrun_p    ck1_b vdd allow_p running_p vdd vss flip_flop_reset
 xrun_n    ck1_b vdd allow_n running_n vdd vss flip_flop_reset
 
-* side timer
-* A side's phase lines stop 64 cycles (32 us) after it starts, once its
-* output has settled, and its feed line stays high. A running high pump with
-* a settled output still draws about 4 uA from Vmid in plate strays and
-* level-shifter current. The count is cleared for half a cycle from each
-* start, a rise of running that the was flip-flops see one phase later, so
-* a drive edge at any point of the clock clears it whole. The timer's
-* flip-flops take phase 2's end from their own inverter, off the skip path.
-xtimer_clock ck2                      vss vss vdd vdd phase2_end  sky130_fd_sc_hd__inv_1
-xwas_p    phase2_end running_p allow_p was_p vdd vss flip_flop_reset
-xwas_n    phase2_end running_n allow_n was_n vdd vss flip_flop_reset
-xstart_p  was_p running_p             vss vss vdd vdd start_p     sky130_fd_sc_hd__and2b_1
-xstart_n  was_n running_n             vss vss vdd vdd start_n     sky130_fd_sc_hd__and2b_1
-xclear    start_p start_n enable_b    vss vss vdd vdd counting    sky130_fd_sc_hd__nor3_1
-
-* ripple count of 64 phase-1 ends, its clock blocked once it has expired
-xcount_clock ck1 expired              vss vss vdd vdd count_clock sky130_fd_sc_hd__nor2_1
-xbit0     count_clock bit0_b counting bit0 vdd vss flip_flop_reset
-xbit1     bit0_b      bit1_b counting bit1 vdd vss flip_flop_reset
-xbit2     bit1_b      bit2_b counting bit2 vdd vss flip_flop_reset
-xbit3     bit2_b      bit3_b counting bit3 vdd vss flip_flop_reset
-xbit4     bit3_b      bit4_b counting bit4 vdd vss flip_flop_reset
-xbit5     bit4_b      bit5_b counting bit5 vdd vss flip_flop_reset
-xbit6     bit5_b      vdd    counting expired vdd vss flip_flop_reset
-xbit0_inv bit0                        vss vss vdd vdd bit0_b      sky130_fd_sc_hd__inv_1
-xbit1_inv bit1                        vss vss vdd vdd bit1_b      sky130_fd_sc_hd__inv_1
-xbit2_inv bit2                        vss vss vdd vdd bit2_b      sky130_fd_sc_hd__inv_1
-xbit3_inv bit3                        vss vss vdd vdd bit3_b      sky130_fd_sc_hd__inv_1
-xbit4_inv bit4                        vss vss vdd vdd bit4_b      sky130_fd_sc_hd__inv_1
-xbit5_inv bit5                        vss vss vdd vdd bit5_b      sky130_fd_sc_hd__inv_1
-
-* The count ripples through seven flip-flops after a phase-1 end, which can
-* outlast the non-overlap gap, so the stop is taken when phase 2 falls and
-* the last cycle ends whole.
-xstop     phase2_end expired counting stopped vdd vss flip_flop_reset
-xstop_inv stopped                     vss vss vdd vdd pumping     sky130_fd_sc_hd__inv_1
-
 * phase and feed lines
-xphase_ap ck1 running_p pumping       vss vss vdd vdd phase_a_p   sky130_fd_sc_hd__and3_1
-xphase_bp ck2 running_p pumping       vss vss vdd vdd phase_b_p   sky130_fd_sc_hd__and3_1
-xphase_an ck1 running_n pumping       vss vss vdd vdd phase_a_n   sky130_fd_sc_hd__and3_1
-xphase_bn ck2 running_n pumping       vss vss vdd vdd phase_b_n   sky130_fd_sc_hd__and3_1
+xphase_ap ck1 running_p               vss vss vdd vdd phase_a_p   sky130_fd_sc_hd__and2_1
+xphase_bp ck2 running_p               vss vss vdd vdd phase_b_p   sky130_fd_sc_hd__and2_1
+xphase_an ck1 running_n               vss vss vdd vdd phase_a_n   sky130_fd_sc_hd__and2_1
+xphase_bn ck2 running_n               vss vss vdd vdd phase_b_n   sky130_fd_sc_hd__and2_1
 xfeed_p   running_p                   vss vss vdd vdd feed_p      sky130_fd_sc_hd__buf_1
 xfeed_n   running_n                   vss vss vdd vdd feed_n      sky130_fd_sc_hd__buf_1
 
