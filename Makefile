@@ -30,8 +30,18 @@ FLOPS    := build/extracted/sky130_fd_sc_hd__dfrtp_1.spice build/extracted/sky13
 $(FLOPS) &:
 	signoff extract $(CONFIG) sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfstp_1
 
+# The whole-macro benches simulate the sequencer with the own flip-flops,
+# because the kit's extracted ones need a step control that CI cannot afford
+# (doc/failures/latch_flips_step_control.rst). SEQUENCER_FLOPS=kit builds the
+# netlist from the kit's extracted flip-flops.
+SEQUENCER_FLOPS ?= own
+ifeq ($(SEQUENCER_FLOPS),kit)
 $(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py $(FLOPS)
 	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) $(addprefix --extracted ,$(FLOPS)) --output $@
+else
+$(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_to_spice.py cells/flip_flop.spice
+	$(PYTHON) scripts/netlist_to_spice.py $< --kit-spice $(KIT_SPICE) --flip-flops ../../cells/flip_flop.spice --output $@
+endif
 
 # ----------------------------------------------------------------------------
 # hv_core layout in Magic

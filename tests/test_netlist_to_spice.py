@@ -13,10 +13,12 @@ CASES = ROOT / "tests/cases/netlist"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def convert(name, tmp_path, extracted=("dfrtp_1.spice", "dfstp_1.spice")):
+def convert(name, tmp_path, extracted=("dfrtp_1.spice", "dfstp_1.spice"), own=False):
     output = tmp_path / "out.spice"
     command = [sys.executable, str(ROOT / "scripts/netlist_to_spice.py"), str(CASES / name),
                "--kit-spice", str(KIT_SPICE), "--output", str(output)]
+    if own:
+        command += ["--flip-flops", "flip_flop.spice"]
     for netlist in extracted:
         command += ["--extracted", str(CASES / netlist)]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -43,6 +45,15 @@ def test_flip_flops_take_their_extracted_netlists(tmp_path):
     assert ".ends extracted_dfstp_1" in lines
     assert lines.index(".ends hold") < lines.index(".subckt extracted_dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q")
     assert not any("sky130_fd_sc_hd__df" in line for line in lines if not line.startswith("*"))
+
+
+def test_flip_flops_take_the_own_netlists(tmp_path):
+    done, output = convert("flops.v", tmp_path, extracted=(), own=True)
+    assert done.returncode == 0, done.stderr
+    lines = output.read_text().splitlines()
+    assert lines[1] == ".include flip_flop.spice"
+    assert "x1 clk d rb q vdd vss flip_flop_reset" in lines
+    assert "x2 clk q sb r vdd vss flip_flop_set" in lines
 
 
 @pytest.mark.parametrize("extracted", [("dfrtp_1.spice",), ("extracted_garbled.spice", "dfstp_1.spice"),

@@ -10,12 +10,16 @@ clock_enable and precharge did not move. The rising edge that followed set
 t_over_tau to 10.0 and the fundamental to 5.99 V. The same bench at level 00
 at tt, and at level 11 at tt, ss_cold and ff_hot, read 0.
 
-Cause. Not found yet. The sequencer's inputs and enables were steady, so the
-pattern matches the numerical flip of a flip-flop between clock edges seen
-before (the notes on the kit flip-flop's state flip and on the loosened
-truncation tolerance) rather than a path of the level input, which reaches
-only the regulator's tap switches.
+Cause. The run used ngspice's default charge tolerance, under which the
+kit's flip-flops in the sequencer can change state within one long time step
+(doc/failures/latch_flips_step_control.rst). The sequencer's inputs and
+enables were steady, and the level input reaches only the regulator's tap
+switches.
 
-Fix. Open. The next step is to count each flip-flop's state changes away from
-its clock in this run, and to rerun it with the step control of the drive
-bench tightened, to tell a numerical flip from a circuit fault.
+Fix. The same run with chgtol = 1e-16 (``signoff sim
+signoff/gaylift_pump.toml drive --corner ss_cold --samples 0 --at level=0``)
+had no fall of ready: outp settled at 5.35 V, the edge ratio was 27.0 and the
+wake-up 12.8 us. Its state count still found one stray change, the
+regulator's latch_shifted setting decision_shifted at 28.97 us with its gate
+closed and its data low, 25 ns before the data rose; it cost no cycle and no
+restart, and it stays in the open item on the step control.
