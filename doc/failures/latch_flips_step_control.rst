@@ -61,8 +61,28 @@ asynchronous input explains, and missing high-pump plate cycles.
      - 0
      - 39,203
 
-Fix. Every simulation of the macro runs with chgtol = 1e-16, so that the
-truncation check refers to each node's own charge. Damping (xmu) and gear
-integration do not help, because the fault is a step too long for the cells,
-not ringing. The cost is about 60 % more Newton iterations on the drive bench,
-which stays over its CPU allowance (signoff/pending).
+The tighter tolerance does not hold every latch either. With chgtol =
+1e-16 the modes bench at tt counted one stray change: the master latch of
+the clock driver's skip flip-flop (one of the project's own, 20 fF on each
+storage node) set within one 3.3 ns step at 23.28 us with its clock high and
+its data steady. The drive bench at level 00 at ss_cold counted one in the
+regulator's latch_shifted, set at 28.97 us with its gate closed and its data
+low. trtol = 10 on top of chgtol = 1e-16 gave back about a third of the
+points but restarted a side at tt (outn settled at 4.12 V) and read an edge
+ratio of 10.0 at ss_cold.
+
+Cost. At chgtol = 1e-16 a drive run took 277,006 Newton iterations against
+173,973, and each iteration of the netlist with the extracted flip-flops took
+about 5 ms with eight runs side by side, so a drive run took 25 to 45 CPU
+minutes. A CI run whose eight first drive runs were still running after 27
+minutes would have needed about two hours for its 20 drive runs and four
+modes runs, over CI's limit.
+
+Decision, for now. The whole-macro benches keep the sequencer on the
+project's own flip-flops and ngspice's default tolerance, as the landed
+macro did, and every whole-macro bench counts stray changes and missing
+plate cycles, so each run says whether its figures hold. The kit's extracted
+flip-flops stay one make variable away (SEQUENCER_FLOPS=kit), and chgtol =
+1e-16 is the setting that held them in the drive run at tt and the
+high-impedance run. A step control that holds every latch
+within the CPU budget is open (signoff/pending).
