@@ -280,25 +280,30 @@ section 3 says where that is kept.
      - The whole-macro runs simulated the project's own flip-flops in place
        of the kit's dfrtp_1 and dfstp_1 that are built.
      - serious
-     - The sequencer simulated with the kit's cells from Magic's extraction
-       of their layouts; the own flip-flops stay only in the clock driver
-       and the regulator, their 20 fF as MIMs.
-     - drive and modes ready_falls, idle at ff_hot
+     - Open. The kit's cells from Magic's extraction of their layouts can
+       be simulated (SEQUENCER_FLOPS=kit), but hold their state only with a
+       step control that CI cannot afford (H5), so the whole-macro benches
+       keep the own flip-flops; their 20 fF are now MIMs.
+     - drive and modes ready_falls, idle at ff_hot; signoff/pending
    * - H5
      - The clock driver's run-capture flip-flop flipped with its inputs
        steady and the high pump dropped whole cycles in 10 of 20 drive runs.
      - serious
-     - chgtol = 1e-16, so the step control sees every cell's own charge
-       (doc/failures/latch_flips_step_control.rst); every whole-macro bench
-       counts stray flip-flop and latch changes and missing plate cycles.
+     - Every whole-macro bench counts stray flip-flop and latch changes and
+       missing plate cycles as rows. chgtol = 1e-16 held the kit's cells at
+       1.6 times the Newton iterations and is not affordable in CI, and the
+       own cells still flipped under it
+       (doc/failures/latch_flips_step_control.rst); open.
      - rows drive_state_held, drive_plate_cycles, modes_state_held,
        modes_plate_cycles, idle_state_held, hiz_state_held
    * - H6
      - Losing VDD with an output pumped high takes the reset cascode's
        gate-drain voltage to 6.6 V.
      - serious
-     - Supply-loss bench; design change and datasheet rule as section 3
-       gives them.
+     - Supply-loss bench with its figures in the settled state; the
+       datasheet's rule (power_down before VDD falls below 1.5 V, at most
+       5.0 V held while VDD is absent). A discharge that works without VDD
+       was simulated on the schematic and is not drawn yet.
      - supply_loss bench at tt and ff_hot
    * - H7
      - The CI run did not fit a 2-core machine (266 CPU minutes, 138

@@ -9,15 +9,15 @@ electrodes. Its total must equal the drive bench's figure at the same corner.
 1. Baseline at tt
 -----------------
 
-The sequencer netlist that the tree builds from the kit's extracted
-flip-flops gave false restarts in the whole macro at tt: the drive run
+The sequencer netlist built from the kit's extracted flip-flops
+(SEQUENCER_FLOPS=kit) gave false restarts in the whole macro at tt: the drive run
 printed ready_falls 3 and 53.4 uA, the split run ready_falls 4 and 64.9 uA.
 In both the three count flip-flops of the sequencer cleared together within
 one time step just before a clk edge (18.000 us in the drive run), with clk,
 enable and power_down steady, so each figure includes a side pumped again
 from 0 V. Every figure below was therefore taken with the sequencer's
-flip-flops from the project's own netlists (cells/flip_flop.spice), the
-mapping before the extracted flip-flops. With it the drive run gave 42.93 uA
+flip-flops from the project's own netlists (cells/flip_flop.spice), which the
+whole-macro benches now use again. With it the drive run gave 42.93 uA
 and ready_falls 0, and the split run 42.97 uA, so the split is faithful to
 0.1 %.
 
