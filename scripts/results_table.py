@@ -14,9 +14,10 @@ END = "<!-- end of results -->"
 RST_BEGIN = ".. results: written by scripts/results_table.py"
 RST_END = ".. end of results"
 SOURCE = ("Every whole-macro figure comes from the extracted high-voltage core (Magic's",
-          "extraction of layout/hv_core.tcl with its wiring capacitance) and the other blocks'",
-          "schematics with estimated wire loads. The logic rows come from Icarus and the stock",
-          "OpenROAD flow.")
+          "extraction of layout/hv_core.tcl with its wiring capacitance, each MIM's plate",
+          "coupling counted once and the kit's deep n-well capacitance on each junction) and",
+          "the other blocks' schematics with estimated wire loads, the sequencer with the",
+          "project's own flip-flops. The logic rows come from Icarus and the stock OpenROAD flow.")
 
 
 def table_rows(table):
