@@ -91,17 +91,26 @@ The two commands are these:
     make test      # build from source, unit tests, and signoff run, whole
 
 `make` synthesises the sequencer with Yosys to sky130_fd_sc_hd cells and writes
-its SPICE netlist to build/sequencer/ (generated, never committed). Every bench
-can be run alone as `make BENCH` (drive, modes, model, supply_loss, reset,
-idle, hiz, startup, refloop, midloop, midpump, clockdrv, hvcore). The
-whole-macro benches take several CPU minutes each (section 5). `make logic-bench`, `make logic-reset`
-and `make logic-flow` run the sequencer's Icarus testbench, its reset test and
-the stock OpenROAD flow. `make crossings` and `make offsets` run the records
-kept outside CI (doc/crossings.rst): the block benches at the specification's
-crossings, and the drive and reset benches with their edge stepped over one
-clock period. `make supply-loss-corners` runs the supply-loss bench at
-ss_cold and ff_cold, which CI leaves out. `make model-sweeps` runs the Python model alone over supply,
-temperature, load and reservoir size (doc/model.rst).
+its SPICE netlist to build/sequencer/ (generated, never committed), with the
+project's own flip-flops in place of the kit's; `make clean` followed by
+`make SEQUENCER_FLOPS=kit` writes it with the kit's dfrtp_1 and dfstp_1 from
+Magic's extraction of their layouts instead, which hold their state only with
+chgtol = 1e-16 (section 5). Every bench can be run alone as `make BENCH`
+(drive, modes, model, supply_loss, reset, idle, hiz, startup, refloop,
+midloop, midpump, clockdrv, hvcore). The whole-macro benches take several CPU
+minutes each (section 5). `make logic-bench`, `make logic-reset` and
+`make logic-flow` run the sequencer's Icarus testbench, its reset test and the
+stock OpenROAD flow.
+
+The records kept outside CI are these:
+
+| Target | Record |
+|---|---|
+| `make crossings` | block benches at the specification's crossings (doc/crossings.rst) |
+| `make offsets` | drive and reset benches with their edge stepped over one clock period |
+| `make levels` | the whole macro at every level and corner, with the model beside it (doc/levels.rst) |
+| `make supply-loss-corners` | the supply-loss bench at ss_cold and ff_cold |
+| `make model-sweeps` | the Python model over supply, temperature, load and reservoir (doc/model.rst) |
 
 ## 4. Sign-off
 
