@@ -339,6 +339,31 @@ Only the typical corner is bound by the 60 uA limit.
 
 .. image:: supply_current.png
 
+The supply current divides among the blocks as the table below gives. It
+comes from the supply split bench (the drive run with each block on its own
+supply source) at tt, run on the tree of commit 79f0342 with the sequencer's
+own flip-flops, where it totalled 42.97 uA against the drive bench's 42.93 uA.
+
+============= =========== =======
+Block         uA from VDD Share
+============= =========== =======
+clock_driver  29.92       69.6 %
+mid_pump       8.96       20.8 %
+reference      2.27        5.3 %
+mid_regulator  1.43        3.3 %
+sequencer      0.28        0.7 %
+hv_core        0.11        0.3 %
+total         42.97      100 %
+============= =========== =======
+
+The clock driver's share holds the mid pump's plate drivers, so it and the
+mid pump's own share together carry everything that Vmid delivers: 8.57 uA
+into hv_core and 0.37 uA into the divider, at 4.35 uA from VDD for each uA
+from Vmid. The electrodes take 1.57 uA of it. Once an output has settled, its
+side still draws about 4 uA from Vmid in plate strays and level-shifter
+current. Two cuts toward 35 uA were tried and neither was kept
+(doc/failures/supply_current_cuts.rst).
+
 5. Power-down and wake-up
 =========================
 
