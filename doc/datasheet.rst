@@ -401,8 +401,9 @@ Supply loss. power_down must be raised before vdd falls below 1.5 V, as a
 brown-out detector would do it, so that both outputs are reset while the
 reset switches still have their gate drive. Without it a pumped output keeps
 its charge while the reset cascode's gate follows Vmid down, and the
-cascode's gate-drain voltage passes its 5.5 V rating (6.77 V at tt on the
-supply-loss bench, extracted core). While vdd is absent, at most 5.0 V may be
+cascode's gate-drain voltage passes its 5.5 V rating (6.61 V at tt and
+6.84 V at ff_hot on the supply-loss bench, extracted core, signoff sim on the
+tree of commit 756e9a8). While vdd is absent, at most 5.0 V may be
 held on an electrode from outside: the cascode's gate then has no source and
 discharges, and the held voltage settles across the cascode's gate (4.81 V at
 tt and 5.00 V at ff_hot for 5.0 V held, 5.75 V and 6.00 V for 6 V held, on

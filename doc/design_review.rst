@@ -397,6 +397,60 @@ now rows of their own.
   and 0 to 7.0 % with the load step moved over four offsets
   (doc/failures/overshoot_reads_skip_beat.rst).
 
+For H1 to H8 and J1 to J5, the runs named below showed the following.
+
+* H1: the deep n-well ring of every junction is contacted on the anode's
+  wire; hv_core's DRC found no error and its LVS matched (signoff run
+  signoff/hv_core.toml on commit 78b423d).
+* H2: after the correction the plate-to-plate coupling left beside each
+  stage MIM was 5.4 fF (cap1), 9.8 fF (cap2a) and 8.5 fF (cap2b), 0.11 to
+  0.13 % of its value, and 63.2 fF beside the vcas hold, which is its
+  wiring to ground (signoff run signoff/hv_core.toml on commit 78b423d).
+  The hvcore bench's level fell by 27 to 40 mV and its edge ratio by 0.5 to
+  0.7 at the four corners.
+* H3: the capacitance to ground of the p side's pump nodes in the simulated
+  extraction, against the old one, was 81.5 fF against 23.7 fF on node 1
+  (two wells, the kit's 71.5 fF for them against Magic's 26.9 fF), 49.1 fF
+  against 26.8 fF on node 2 (one well), 73.0 fF on the middle node, 8.9 fF
+  against 22.1 fF on the output and 63.2 fF against 183.8 fF on vcas, whose
+  wells moved to the anodes and whose hold lost its overlap term. The
+  kit's corner multipliers of the well capacitance are not applied.
+* H4, H5: with the kit's extracted flip-flops and the default charge
+  tolerance the drive run at tt restarted a side three times (ready fell at
+  18.0, 89.5 and 103.0 us); with chgtol = 1e-16 it counted no stray change
+  and no missing cycle at 277,006 Newton iterations against 173,973, and the
+  modes run at tt still counted one, in an own flip-flop. With the own
+  flip-flops and the default tolerance, as CI runs, the 20 drive runs of the
+  CI run of commit 756e9a8 printed ready_falls 0 everywhere, but counted 0 to
+  9 stray changes a run (9 at ss_cold, most of them the skip flip-flops
+  taking data at the falling clock edge) and one missing plate cycle at
+  ss_cold and in samples 8, 9 and 11, each where a run-capture flip-flop
+  fell with its inputs steady. Both rows stay open (signoff/pending).
+* H6, J3: on the supply-loss bench (signoff sim on the tree of commit
+  756e9a8, extracted core), VDD lost without power_down took the reset
+  cascode's gate-drain voltage to 6.61 V at tt and 6.84 V at ff_hot; with
+  power_down raised at 1.5 V it stayed at 4.35 and 4.63 V. In the settled
+  state with 5.0 V held from outside it read 4.82 and 5.00 V, and 6.0 and
+  5.76 V with 6 V held, which is outside the datasheet's rule and is printed
+  as a stretch row. The discharge that holds the first case, simulated on the
+  schematic, gave 4.36 V at tt and 4.65 V at ff_hot; it is not drawn yet.
+* H7, J1: the drive run is 122 us long, the modes run 126 us and the idle
+  run 0.95 ms, and the CI log prints each run's and each bench's CPU time,
+  the total and the 2-core projection. The CI run of commit 756e9a8 still
+  took 19.9 to 31.8 CPU minutes a drive run on this machine (about 7 ms a
+  Newton iteration, against 2.1 ms in the run of commit 0345bfe), about 100
+  minutes on 8 cores, far over the 180 CPU minutes; open.
+* H8: every row was run at the new corners in the CI run of commit 756e9a8;
+  section 2 of the README lists the figures.
+* J2, J4: the comparator's trip was within 1.9 % of its set point at every
+  level and corner (signoff sim, trips bench), and hv_core alone with Vmid at
+  3.5 V reached 8.61 V at ff_cold and 9.00 V at ff_hot with at most 4.94 V
+  of gate, 9.37 V of drain and 4.81 V of capacitor stress; with Vmid at
+  3.5 V at ss_cold the shifters of hv_core and the precharge shifter still
+  flipped. Vmid's highest value at level 11 was 3.249 V in the whole macro
+  (make levels, default charge tolerance, 5 of 16 runs).
+* J5: not built yet; the drawn blocks other than hv_core are later work.
+
 4. Departures from the plan
 ===========================
 
@@ -418,5 +472,12 @@ reviewers have not read.
   2 ns on the first cycles after a restart, which the plan did not foresee
   (doc/failures/plate_below_ground_at_restart.rst, signoff/pending).
 * Simulation budget. The drive bench and the whole CI run stay over the
-  plan's 6 and 200 CPU minutes (doc/failures/drive_cpu_time.rst,
+  plan's 5.5 and 180 CPU minutes (doc/failures/drive_cpu_time.rst,
   signoff/pending).
+* Sequencer in the whole-macro runs. The plan has the macro runs simulate
+  the kit's flip-flops (H4). They simulate the project's own, because the
+  step control that holds the kit's cells does not fit CI's time
+  (doc/failures/latch_flips_step_control.rst, signoff/pending).
+* Supply loss. The plan asks for a circuit that keeps the reset cascode
+  within its rating when VDD is lost. One was simulated on the schematic and
+  is not drawn, so the datasheet's rule covers the case for now.

@@ -136,54 +136,72 @@ build/datasheet/ with scripts/datasheet_plots.py.
 
 The high-voltage core (hv_core) is drawn by layout/hv_core.tcl in Magic from the
 kit's device generators, its two sides one cell placed twice as mirror images,
-and every whole-macro bench simulates Magic's extraction of it with its wiring
-capacitance. The other blocks are schematics with estimated wire loads. The
-datasheet (doc/datasheet.rst) gives the macro's ports, modes, characteristics
-and plots, and the Python model (model/pump.py, doc/model.rst) is fitted to
-block runs at each corner and compared with a short whole-macro run.
+each junction's deep n-well tied to its anode. Every whole-macro bench
+simulates Magic's extraction of it with its wiring capacitance, with each
+MIM's plate coupling counted once and the kit's deep n-well capacitance on
+each anode (scripts/junction_netlist.py). The other blocks are schematics with
+estimated wire loads, and the sequencer is simulated with the project's own
+flip-flops. The level input selects one of four compensated divider taps.
+The datasheet (doc/datasheet.rst) gives the macro's ports, modes,
+characteristics, supply current by block and plots, and the Python model
+(model/pump.py, doc/model.rst) is fitted to block runs at each corner and
+compared with a short whole-macro run.
 
-The CI run of section 2 met every row of the table at every corner and
-sample, and ended SIGNOFF PASS for both configurations: gaylift_pump with its
-three planted faults caught, and hv_core with DRC clean, LVS matched, its
-three rows met at the four corners and its layout fault caught. signoff's
-status column reads "on the schematic" for the whole-macro rows because every
-block other than hv_core is a schematic. The commits after that run changed
-only documentation, the figures in signoff/pending and a message printed by
-the Makefile; the CI run of commit ef53784 (2378 s, 255.9 CPU minutes,
-drive runs 7.7 to 12.0 and modes runs up to 14.9 CPU minutes) printed the
-same table.
-
-The CI run printed the drive figures below, which have no limits in the
-specification. Every drive run, at the four corners and in the 16 samples,
-printed no fall of ready with its inputs steady (now a row of its own), and
-the sequencer's outputs, Vmid, the plates and the outputs of the tt, ss_cold
-and ff_cold runs were plotted with scripts/plot_run.py and showed one
-wake-up and no restart.
+The results table of section 2 is from the CI run of commit 0345bfe, before
+the locked corners changed (ss_cold with capacitors low, the fast corners
+high) and before this round of the design; no CI run of the present tree has
+finished yet. The CI run of commit 756e9a8, on the new corners, gave the
+figures below from its finished runs. Every binding row of the specification
+that it reached was met (output level 7.11 V at ss_cold to 7.62 V at ff_hot,
+side match at most 0.56 % in the 16 samples, edge ratio at least 29.6 at the
+corners, wake-up at most 15.8 us, 43.4 uA at tt, fundamental 9.23 V at tt and
+at least 8.84 V at the corners, reset fall at most 0.21 us, reference
+start-up at most 2.7 us, phase margin at least 85.8 deg, the modes run's
+stress at tt, ss_cold and ff_hot at most 4.71 V of gate, 7.95 V of drain and
+4.04 V of capacitor, 45.2 nA in power-down at ff_hot), except
+regulator_stability, which read 33.4 % at tt. The 16 samples at tt settled
+between 6.38 V (sample 6, 7.92 V of fundamental) and 7.85 V, a spread that no
+row judges. The own rows on the stray flip-flop changes and the missing
+plate cycles failed in several runs, every finished drive and modes run
+printed ready_falls 0, and the comparator's trip was within 0.85 % of its set
+point at tt and ss_cold. signoff/pending lists each missed row with its
+figures.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| drive.vmid_min_v, V | 2.88 | 2.88 | 2.91 | 2.87 |
-| drive.vmid_max_v, V | 3.05 | 3.05 | 3.07 | 3.07 |
-| drive.vmid_ripple_v, V | 0.064 | 0.038 | 0.081 | 0.094 |
-| drive.node_min_v, V | -0.008 | -0.006 | -0.010 | -0.011 |
-| drive.plate_min_v, V | -0.43 | -0.38 | -0.39 | -0.44 |
-| drive.cascode_margin_v, V | 1.48 | 1.50 | 1.55 | 1.32 |
-| drive.ready_falls | 0 | 0 | 0 | 0 |
-| drive CPU time, min | 7.8 | 9.1 | 11.6 | 6.8 |
+| drive.vmid_min_v, V | 2.90 | 2.90 | 2.93 | 2.88 |
+| drive.vmid_max_v, V | 3.06 | 3.04 | 3.09 | 3.07 |
+| drive.vmid_ripple_v, V | 0.065 | 0.038 | 0.089 | 0.100 |
+| drive.node_min_v, V | -0.008 | -0.006 | -0.011 | -0.011 |
+| drive.plate_min_v, V | -0.41 | -0.38 | -0.41 | -0.45 |
+| drive.cascode_margin_v, V | 1.52 | 1.57 | 1.53 | 1.31 |
+| drive.state_changes | 2 | 9 | 0 | 1 |
+| drive.missing_cycles | 0 | 1 | 0 | 0 |
+| drive CPU time, min | 23.5 | 25.4 | 31.8 | 21.0 |
 
-The 16 samples at tt took 7.3 to 9.6 CPU minutes each and printed plate
-levels down to -0.44 V. The whole run took 2302 s on 8 cores and 245.6 CPU
-minutes of ngspice (236.9 in gaylift_pump, of which 171 in the 20 drive runs,
-and 8.7 in hv_core), against the plan's 6 CPU minutes a drive run and 200 in
-all; doc/failures/drive_cpu_time.rst gives the profile and the attempts.
-The modes bench took 13.4 CPU minutes at ff_cold against its 12, the idle
-bench 6.2 and the model bench's whole-macro run up to 3.4 against 2. These
-budgets stay in signoff/pending. So does the plates' dip of about
--0.43 V for 2 ns at a restart (doc/failures/plate_below_ground_at_restart.rst).
+Every whole-macro bench counts, with scripts/state_changes.py, the output
+changes of every flip-flop and latch that no clock edge, data or asynchronous
+input explains, and each side's missing high-pump plate cycles against the
+clock's count, as rows of their own. The kit's dfrtp_1 and dfstp_1, simulated
+from Magic's extraction of their layouts (`make SEQUENCER_FLOPS=kit`),
+restarted a side three times in the drive run at tt with ngspice's default
+charge tolerance, and held with chgtol = 1e-16 at 1.6 times the Newton
+iterations, which a CI run cannot afford; the project's own flip-flops take
+data at the falling clock edge now and then
+(doc/failures/latch_flips_step_control.rst,
+doc/failures/own_flip_flop_falling_edge.rst). Both stay open in
+signoff/pending, with the supply-loss discharge that is simulated on the
+schematic but not drawn, the CPU budgets and the plates' dip at a restart.
+
+The drive runs took 19.9 to 31.8 CPU minutes each in that run, eight side by
+side on 8 cores at about 7 ms a Newton iteration, and the 20 of them 449 CPU
+minutes, against the plan's 5.5 a run and 180 for the whole run; the CI log
+prints each run's and each bench's CPU time, the total and the 2-core
+projection (scripts/cpu_times.py).
 
 doc/failures/ keeps a short note on each design failure met so far, with its
-cause and fix, and doc/design_review.rst keeps the review of the plan and of
-the first circuit.
+cause and fix, and doc/design_review.rst keeps the reviews of the plan, of
+the first circuit and of the macro as built.
 
 ## 6. Tools
 
