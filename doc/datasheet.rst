@@ -95,6 +95,10 @@ worst value and the corner where it was found, at 1.62 V for ss_cold, 1.8 V
 for tt and 1.98 V for ff_cold and ff_hot, with 10 pF on each output and a
 10 kHz drive.
 
+The table below predates the present tree, its new corners and its
+changes; the README's section 5 gives the figures of the CI run of commit
+756e9a8 on the new corners, and signoff/pending the rows still missed.
+
 .. results: written by scripts/results_table.py
 
 The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 0345bfe (bash .ci/run in a clean clone with an empty HOME).
