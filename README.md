@@ -157,8 +157,8 @@ side match at most 0.56 % in the 16 samples, edge ratio at least 29.6 at the
 corners, wake-up at most 15.8 us, 43.4 uA at tt, fundamental 9.23 V at tt and
 at least 8.84 V at the corners, reset fall at most 0.21 us, reference
 start-up at most 2.7 us, phase margin at least 85.8 deg, the modes run's
-stress at tt, ss_cold and ff_hot at most 4.71 V of gate, 7.95 V of drain and
-4.04 V of capacitor, 45.2 nA in power-down at ff_hot), except
+stress at most 4.71 V of gate, 7.95 V of drain and 4.04 V of capacitor,
+45.2 nA in power-down at ff_hot), except
 regulator_stability, which read 33.4 % at tt. The 16 samples at tt settled
 between 6.38 V (sample 6, 7.92 V of fundamental) and 7.85 V, a spread that no
 row judges. The own rows on the stray flip-flop changes and the missing
