@@ -438,8 +438,9 @@ For H1 to H8 and J1 to J5, the runs named below showed the following.
   run 0.95 ms, and the CI log prints each run's and each bench's CPU time,
   the total and the 2-core projection. The CI run of commit 756e9a8 still
   took 19.9 to 31.8 CPU minutes a drive run on this machine (about 7 ms a
-  Newton iteration, against 2.1 ms in the run of commit 0345bfe), about 100
-  minutes on 8 cores, far over the 180 CPU minutes; open.
+  Newton iteration, against 2.1 ms in the run of commit 0345bfe), 5877 s on
+  8 cores and 658.8 CPU minutes, with a 2-core projection of 332.7 minutes,
+  far over the 180 CPU minutes and 100 minutes; open.
 * H8: every row was run at the new corners in the CI run of commit 756e9a8;
   section 2 of the README lists the figures.
 * J2, J4: the comparator's trip was within 1.9 % of its set point at every

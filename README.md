@@ -195,9 +195,10 @@ schematic but not drawn, the CPU budgets and the plates' dip at a restart.
 
 The drive runs took 19.9 to 31.8 CPU minutes each in that run, eight side by
 side on 8 cores at about 7 ms a Newton iteration, and the 20 of them 449 CPU
-minutes, against the plan's 5.5 a run and 180 for the whole run; the CI log
-prints each run's and each bench's CPU time, the total and the 2-core
-projection (scripts/cpu_times.py).
+minutes; the whole run took 5877 s and 658.8 CPU minutes, with a printed
+2-core projection of 332.7 minutes, against the plan's 5.5 a run, 180 in all
+and 100 minutes on 2 cores. The CI log prints each run's and each bench's CPU
+time, the total and the 2-core projection (scripts/cpu_times.py).
 
 doc/failures/ keeps a short note on each design failure met so far, with its
 cause and fix, and doc/design_review.rst keeps the reviews of the plan, of
