@@ -18,17 +18,26 @@ class TimeError(Exception):
 
 
 def run_seconds(log_text):
-    """Seconds of the last analysis in one run log, or None when the log has no analysis time."""
+    """Seconds of all analyses in one run log, or None when the log has no analysis time.
+
+    ngspice's total grows over the analyses of one circuit, and starts again when a deck
+    resets its circuit (the supply-loss bench does so for each case). A total that is not
+    larger than the one before it therefore belongs to a new circuit, and the last total of
+    each circuit is added."""
     found = TIME_LINE.findall(log_text)
     if not found:
         return None
-    try:
-        seconds = float(found[-1])
-    except ValueError:
-        raise TimeError(f"unreadable time {found[-1]!r}") from None
-    if not seconds >= 0:
-        raise TimeError(f"impossible time {found[-1]!r}")
-    return seconds
+    totals = []
+    for written in found:
+        try:
+            seconds = float(written)
+        except ValueError:
+            raise TimeError(f"unreadable time {written!r}") from None
+        if not seconds >= 0:
+            raise TimeError(f"impossible time {written!r}")
+        totals.append(seconds)
+    lasts = [now for now, following in zip(totals, totals[1:] + [-1.0]) if following <= now]
+    return sum(lasts)
 
 
 def collect(folder):

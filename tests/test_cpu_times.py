@@ -18,6 +18,11 @@ def test_last_analysis_of_a_run_counts():
     assert runs == {"drive/tt": 300.0, "reset/tt": 60.0}
 
 
+def test_each_reset_circuit_adds_its_last_total():
+    runs = cpu_times.collect(CASES / "restarts")
+    assert runs == {"supply_loss/tt": pytest.approx(470.5)}
+
+
 def test_total_and_longest():
     total, longest, seconds, unfinished = cpu_times.summary(cpu_times.collect(CASES / "two"))
     assert total == pytest.approx(360.0)
