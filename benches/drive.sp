@@ -16,7 +16,11 @@ vlogic   vlogic   0      pwl(0 0 1u {vdd})
 * Stimulus
 * ----------------------------------------------------------------------------
 * wake at 2 us, drive falls at 22 us and rises at 72 us
-vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
+* The clock source ramps in 10 ns, which the kit buffer turns into 1.4 ns
+* rising and 2.2 ns falling edges at the pin. Each corner of the source is a
+* breakpoint after which ngspice restarts from a tenth of its step, and a
+* 2 ns ramp cost about a tenth more Newton iterations.
+vclk     clk_src  0      pulse(0 {vdd} 0 10n 10n 240n 500n)
 vpd      pd_src   0      pwl(0 {vdd} 2u {vdd} 2.002u 0)
 vhiz     hiz_src  0      0
 * drive_delay moves both drive edges within a clock period for the offset runs.
@@ -52,9 +56,11 @@ bcosine  fcos     0      v=(v(outp)-v(outn))*cos(2*3.14159265358979*1e4*(time-22
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The 50 ns step bound only stops the step from growing across quiet spans,
-* and the edges set the step elsewhere. Every flip-flop's and latch's clock,
-* data, asynchronous input and output is saved for the state count.
+* The edges set the time step. Its 20 ns bound keeps every step within what
+* the flip-flops' weak keepers can hold a storage loop against, and costs
+* under 1 % more Newton iterations than a 50 ns bound. Every flip-flop's and
+* latch's clock, data, asynchronous input and output is saved for the state
+* count.
 .save v(outp) v(outn) v(xdut.vmid) i(vsupply) v(fsin) v(fcos) v(xdut.xcore.vcas)
 +      v(ready) v(vlogic) v(power_down) v(hiz) v(drive) v(xdut.skip) v(vdd) v(clk)
 +      v(xdut.reset_p) v(xdut.reset_n) v(xdut.run_p) v(xdut.run_n)
@@ -74,7 +80,7 @@ bcosine  fcos     0      v=(v(outp)-v(outn))*cos(2*3.14159265358979*1e4*(time-22
 +      v(xdut.xclock.allow_p) v(xdut.xclock.allow_n) v(xdut.xclock.running_p) v(xdut.xclock.running_n)
 +      v(xdut.xregulator.clock_p) v(xdut.xregulator.clock_n) v(xdut.xregulator.high_d)
 +      v(xdut.xregulator.decision) v(xdut.xregulator.decision_shifted)
-.tran 50n 122u uic
+.tran 20n 122u uic
 
 .control
 set filetype=binary

@@ -10,7 +10,7 @@ rsupply  supply   vdd    1
 vlogic   vlogic   0      pwl(0 0 10u {vdd})
 
 * Stimulus sources
-vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
+vclk     clk_src  0      pulse(0 {vdd} 0 10n 10n 240n 500n)
 vpd      pd_src   0      pwl(0 0 10u {vdd})
 * hiz rises at 12 us, and the entry count releases the outputs before the
 * electrode sources rise at 20 us.

@@ -21,8 +21,8 @@ vlogic   vlogic   0      pwl(0 0 10u {vdd})
 * clk runs through the supply ramp and again from 0.79 to 0.9 ms, around the
 * window that is averaged. It is stopped in between only to shorten the run,
 * because every flip-flop is held by power_down and the clock gate is closed.
-vclk     clk_run  0      pulse(0 {vdd} 0 2n 2n 248n 500n 40)
-vclk2    clk_src  clk_run pulse(0 {vdd} 0.79m 2n 2n 248n 500n 220)
+vclk     clk_run  0      pulse(0 {vdd} 0 10n 10n 240n 500n 40)
+vclk2    clk_src  clk_run pulse(0 {vdd} 0.79m 10n 10n 240n 500n 220)
 vpd      pd_src   0      pwl(0 0 10u {vdd})
 vlow     low_src  0      0
 

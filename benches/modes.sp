@@ -27,7 +27,8 @@ vlogic   vlogic   0      pwl(0 0 2u {vdd})
 *   98 us  power_down pulse of 1 us
 *  110 us  drive falls, outn pumps
 *  122 us  power-down entry with outn high
-vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
+* 10 ns source ramps, as in the drive bench
+vclk     clk_src  0      pulse(0 {vdd} 0 10n 10n 240n 500n)
 vpd      pd_src   0      pwl(0 {vdd} 3u {vdd} 3.002u 0
 +                            46u 0 46.002u {vdd} 50u {vdd} 50.002u 0 54u 0 54.002u {vdd}
 +                            65u {vdd} 65.002u 0 81.5u 0 81.502u {vdd}
@@ -66,7 +67,8 @@ vholdon  hold_on  0      pwl(0 0 42u 0 42.1u 1 62u 1 62.1u 0)
 * The middle node of each series pair starts 1 V off its split, one side up
 * and the other down.
 .ic v(xdut.xcore.xside_p_middle)=1 v(xdut.xcore.xside_n_middle)=-1
-.tran 50n 126u uic
+* time step bound as in the drive bench
+.tran 20n 126u uic
 
 .control
 set filetype=binary

@@ -35,7 +35,7 @@ vlogic   vlogic   0      dc 0 pwl(0 0 2u {vdd} {t_fall} {vdd} {t_gone} 0)
 * Pumping cases wake at 2 us with drive high. The held cases stay in
 * power-down and enter high-impedance mode at 2.5 us instead. The clock stops
 * at t_clock, so nothing forces small steps once VDD is gone.
-vclk     clk_src  0      dc 0 pulse(0 {vdd} 0 2n 2n 248n 500n {t_clock/500n})
+vclk     clk_src  0      dc 0 pulse(0 {vdd} 0 10n 10n 240n 500n {t_clock/500n})
 vpd      pd_src   0      dc 0 pwl(0 {vdd} 2u {vdd} 2.002u {pd_active} {t_trip} {pd_active}
 +                            {t_trip + 2n} {pd_tripped} {t_gone} 0)
 vhiz     hiz_src  0      dc 0 pwl(0 0 2.5u 0 2.502u {vdd*hiz_mode} {t_fall} {vdd*hiz_mode} {t_gone} 0)

@@ -23,7 +23,7 @@ vcore       vdd      vdd_core      0
 * ----------------------------------------------------------------------------
 * Stimulus, as in the drive bench
 * ----------------------------------------------------------------------------
-vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
+vclk     clk_src  0      pulse(0 {vdd} 0 10n 10n 240n 500n)
 vpd      pd_src   0      pwl(0 {vdd} 2u {vdd} 2.002u 0)
 vhiz     hiz_src  0      0
 vdrive   drv_src  0      pwl(0 {vdd} 22u {vdd} 22.002u 0 72u 0 72.002u {vdd})
@@ -77,7 +77,7 @@ cloadn   load_n   0      10p
 .save i(vsupply) i(vsequencer) i(vreference) i(vregulator) i(vclock) i(vmid_pump) i(vcore)
 +      i(vcore_vmid) i(vregulator_vmid) i(vload_p) i(vload_n)
 +      v(outp) v(outn) v(vmid) v(ready) v(vlogic)
-.tran 50n 122u uic
+.tran 20n 122u uic
 
 .control
 set filetype=binary

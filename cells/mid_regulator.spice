@@ -145,8 +145,8 @@ xtail    tail     sink_g   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0
 * 0.4 uA tail
 
 * second stage, lvt like the loads so it stays balanced against one branch
-xgain    high_d   comp_out vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink    high_d   sink_g   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain    comp_high comp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink    comp_high sink_g  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Reference check
@@ -166,6 +166,16 @@ xlow_p   vref_low vref     vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=20 ad=0
 * skip_shifted likewise from the falling edge. Both latches are set in
 * power-down, and both outputs are forced while vref is low, so a reference
 * that has not started stops the pump.
+* The second stage sinks 0.4 uA, so it cannot take the charge of a latch's
+* 20 fF input node as the latch opens. Its output is buffered before the
+* latches; unbuffered, the opening latch pulled it down by 0.8 V while the
+* other was still closing, and that latch took the wrong decision. The first
+* inverter is long to limit its crowbar current on the slow edges.
+xdata_n1 high_b   comp_high vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdata_p1 high_b   comp_high vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdata_n2 high_d   high_b    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdata_p2 high_d   high_b    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 xclock         clk enable vss vss vdd vdd clock_n sky130_fd_sc_hd__nand2_1
 xclock_shifted clk enable vss vss vdd vdd clock_p sky130_fd_sc_hd__and2_1
 xlatch         clock_p high_d enable decision         vdd vss latch_set
@@ -177,7 +187,7 @@ xskip_shifted  decision_shifted vref_low vss vss vdd vdd skip_shifted sky130_fd_
 * Power-down
 * ----------------------------------------------------------------------------
 xoff1    comp_out enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff2    high_d   enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff2    comp_high enable  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff3    sink_g   enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
@@ -192,7 +202,9 @@ cw2  div_top  vss 10f
 cw3  sink_g   vss 10f
 cw4  enable_b vss 5f
 cw5  comp_out vss 2f
-cw6  high_d   vss 2f
+cw6  comp_high vss 2f
+cw14 high_b   vss 2f
+cw15 high_d   vss 5f
 cw7  amp_d    vss 2f
 cw8  tail     vss 2f
 cw9  vref_low vss 2f

@@ -12,8 +12,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import pump  # noqa: E402
+import state_changes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
@@ -33,6 +35,14 @@ FIGURES = {
                   "node1_top", "node1_low", "node2_top", "node2_low", "edge_tau_us"],
     "macro": ["out_v", "out_drift_mv", "vmid_top_v", "vmid_bottom_v"],
 }
+
+# The macro run's state count: outputs counted once the supply is up, and
+# outp's plates from after the wake-up count (ready by 12 us at ss_cold) to
+# the end of the run.
+MACRO_START = 2.5e-6
+MACRO_PLATES = ["xdut.xcore.xside_p_plate_a", "xdut.xcore.xside_p_plate_b"]
+MACRO_PUMPING = (16e-6, 44e-6)
+
 
 class BenchError(Exception):
     pass
@@ -156,6 +166,24 @@ def simulate(deck, folder, header, netlist, extra=()):
     return read_figures(log.read_text(errors="replace"), FIGURES[name])
 
 
+def macro_state(folder, netlist, top):
+    """(stray flip-flop and latch changes, missing plate cycles of outp's side) of the macro run."""
+    try:
+        texts = [Path(netlist).read_text(), Path(top).read_text(), (folder / "run.sp").read_text()]
+        elements = state_changes.storage_elements(*state_changes.read_circuit(texts))
+        vectors = state_changes.read_raw(folder / "macro.raw")
+        if "time" not in vectors:
+            raise state_changes.CountError("the macro run saved no time vector")
+        stray = state_changes.count_state_changes(vectors, elements, "vdd", MACRO_START)
+        missing = state_changes.count_missing_cycles(vectors, "clk", "xdut.vmid", "vdd", MACRO_PLATES,
+                                                     *MACRO_PUMPING)
+    except (OSError, state_changes.CountError, state_changes.StressError) as error:
+        raise BenchError(f"macro state count: {error}") from None
+    for where, time, value in stray:
+        print(f"stray change: {where} to {value} at {time * 1e6:.4f} us", file=sys.stderr)
+    return len(stray), missing
+
+
 def corner_setting(environment, name):
     value = environment.get(name)
     if not value:
@@ -194,6 +222,7 @@ def run_corner(environment):
     # whole macro
     macro = simulate(DECKS / "macro.sp", folder, header, netlist, extra=[f".include {top}"])
     transistors = settled_output(macro)
+    stray, missing = macro_state(folder / "macro", netlist, top)
 
     return [
         ("model_vmid_open_v", mid_open),
@@ -214,6 +243,8 @@ def run_corner(environment):
         ("transistor_drift_mv", macro["out_drift_mv"]),
         ("transistor_vmid_top_v", macro["vmid_top_v"]),
         ("transistor_vmid_ripple_v", macro["vmid_top_v"] - macro["vmid_bottom_v"]),
+        ("transistor_state_changes", stray),
+        ("transistor_missing_cycles", missing),
         ("voh_error_pct", error_pct(prediction.voh, transistors)),
     ]
 

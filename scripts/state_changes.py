@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stress import GROUNDS, StressError, read_circuit, read_raw  # noqa: E402
+from stress import GROUNDS, StressError, named_raw, read_circuit, read_raw  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Storage elements
@@ -120,11 +120,13 @@ def vector(vectors, node, points):
     return vectors[node]
 
 
-def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WINDOW):
-    """[(path, time, value)] of output changes that no clock edge or asynchronous input explains."""
+def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WINDOW, supply_floor=0.0):
+    """[(path, time, value)] of output changes that no clock edge or asynchronous input explains,
+    while the supply is at or above supply_floor."""
     time = vectors["time"]
     points = len(time)
     supply = vector(vectors, supply_node, points)
+    powered = supply >= supply_floor
     stray = []
     for path, model, clock, data, asynchronous, output in elements:
         kind, _, forced = ELEMENTS[model]
@@ -135,6 +137,8 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
         rising = [(low, high) for low, high, value in changes(time, clock_levels, 0.0) if value == 1]
         for earliest, latest, value in changes(time, output_levels, start):
             span = (time >= earliest - window) & (time <= latest)
+            if not np.all(powered[span]):
+                continue
             if value == forced and np.any(async_state[span] == 0):
                 continue
             if kind == LATCH:
@@ -204,40 +208,53 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", required=True, help="the cells of the run")
     parser.add_argument("--deck", required=True, help="the deck that instantiates them")
-    parser.add_argument("--raw", required=True, help="the run's saved node voltages")
+    parser.add_argument("--raw", required=True, action="append", type=named_raw,
+                        help="the run's saved node voltages, as PATH or CASE=PATH (repeatable)")
     parser.add_argument("--supply", required=True, help="the logic supply node")
     parser.add_argument("--start", required=True, help="time from which outputs are counted, once the supply is up")
+    parser.add_argument("--supply-floor", type=float, default=0.0,
+                        help="volts below which the supply is taken as lost and no change is counted")
     parser.add_argument("--clock", help="the macro's clock input, for the plate cycles")
     parser.add_argument("--level", help="the plates' supply (Vmid), for the plate cycles")
     parser.add_argument("--side", action="append", type=side_window, default=[],
                         help="NAME=PLATE,PLATE@BEGIN:END, a window in which that side pumps")
     args = parser.parse_args(argv)
+    if args.side and len(args.raw) > 1:
+        parser.error("--side takes one run")
+    lines = []
     try:
         if args.side and not (args.clock and args.level):
             raise CountError("--side needs --clock and --level")
         texts = [Path(args.netlist).read_text(), Path(args.deck).read_text()]
         elements = storage_elements(*read_circuit(texts))
-        vectors = read_raw(args.raw)
-        if "time" not in vectors:
-            raise CountError(f"{args.raw} holds no time vector")
-        stray = count_state_changes(vectors, elements, args.supply.lower(), seconds(args.start))
-        missing = {}
-        for name, plates, begin, end in args.side:
-            missing[name, begin] = count_missing_cycles(vectors, args.clock.lower(), args.level.lower(),
-                                                        args.supply.lower(), plates, begin, end)
+        lines.append(f"storage elements watched: {len(elements)}")
+        total = 0
+        for case, raw in args.raw:
+            prefix = f"{case}_" if case else ""
+            vectors = read_raw(raw)
+            if "time" not in vectors:
+                raise CountError(f"{raw} holds no time vector")
+            stray = count_state_changes(vectors, elements, args.supply.lower(), seconds(args.start),
+                                        supply_floor=args.supply_floor)
+            for where, t, value in stray:
+                lines.append(f"stray change{' in ' + case if case else ''}: {where} to {value} at {t * 1e6:.4f} us")
+            if case:
+                lines.append(f"{prefix}state_changes = {len(stray)}")
+            total += len(stray)
+            missing = {}
+            for name, plates, begin, end in args.side:
+                missing[name, begin] = count_missing_cycles(vectors, args.clock.lower(), args.level.lower(),
+                                                            args.supply.lower(), plates, begin, end)
+        lines.append(f"state_changes = {total}")
+        if args.side:
+            for (name, begin), count in missing.items():
+                lines.append(f"missing plate cycles of side {name} from {begin * 1e6:g} us: {count}")
+            lines.append(f"missing_cycles = {sum(missing.values())}")
     except (OSError, StressError, CountError) as error:
         print(f"state_changes: error: {error}", file=sys.stderr)
         return 1
-    print(f"storage elements watched: {len(elements)}")
-    for where, t, value in stray:
-        print(f"stray change: {where} to {value} at {t * 1e6:.4f} us")
-    print(f"state_changes = {len(stray)}")
-    if args.side:
-        for (name, begin), count in missing.items():
-            print(f"missing plate cycles of side {name} from {begin * 1e6:g} us: {count}")
-        print(f"missing_cycles = {sum(missing.values())}")
+    print("\n".join(lines))
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

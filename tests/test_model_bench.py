@@ -4,13 +4,16 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/model"
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import bench  # noqa: E402
+from test_state_changes import write_raw  # noqa: E402
 
 
 def figures(case, deck=None):
@@ -179,3 +182,52 @@ def test_missing_netlist_fails(tmp_path, capsys):
     (tmp_path / "header.spice").write_text("* header\n")
     assert bench.main(environment) == 1
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# State count of the macro run
+# ----------------------------------------------------------------------------
+STATE_CASES = ROOT / "tests/cases/state_changes"
+MACRO_TIME = np.arange(0, 44e-6, 5e-9)
+HIGH = 1.8
+
+
+def square(begin=0.0, drops=(), level=HIGH):
+    wave = np.where((MACRO_TIME % 500e-9) < 250e-9, level, 0.0)
+    wave[MACRO_TIME < begin] = 0.0
+    for cycle in drops:
+        wave[(MACRO_TIME >= cycle * 500e-9) & (MACRO_TIME < (cycle + 1) * 500e-9)] = 0.0
+    return wave
+
+
+def macro_folder(tmp_path, flips=(), drops=()):
+    """A macro run whose flip-flop holds Q high from 1 us, flipping low at each of flips."""
+    q = np.where(MACRO_TIME >= 1.001e-6, HIGH, 0.0)
+    for at in flips:
+        q[MACRO_TIME >= at] = HIGH - q[MACRO_TIME >= at]
+    vectors = {"time": MACRO_TIME, "vdd": np.full(len(MACRO_TIME), HIGH), "clk": square(),
+               "d": np.full(len(MACRO_TIME), HIGH), "rb": np.full(len(MACRO_TIME), HIGH), "q": q,
+               "xdut.vmid": np.full(len(MACRO_TIME), 3.0),
+               "xdut.xcore.xside_p_plate_a": square(12e-6, drops, 3.0),
+               "xdut.xcore.xside_p_plate_b": square(12e-6, (), 3.0)}
+    write_raw(tmp_path / "macro.raw", vectors)
+    (tmp_path / "run.sp").write_text("macro state count test\nxdut clk d rb q vdd 0 block\n.end\n")
+    (tmp_path / "top.spice").write_text("* top level\n")
+    return tmp_path
+
+
+def test_clean_macro_run_counts_nothing(tmp_path):
+    folder = macro_folder(tmp_path)
+    assert bench.macro_state(folder, STATE_CASES / "cells.spice", folder / "top.spice") == (0, 0)
+
+
+def test_macro_flip_and_dropped_cycles_count(tmp_path):
+    folder = macro_folder(tmp_path, flips=(20.1e-6,), drops=(50, 70))
+    assert bench.macro_state(folder, STATE_CASES / "cells.spice", folder / "top.spice") == (1, 2)
+
+
+def test_macro_run_without_its_raw_fails(tmp_path):
+    folder = macro_folder(tmp_path)
+    (folder / "macro.raw").unlink()
+    with pytest.raises(bench.BenchError):
+        bench.macro_state(folder, STATE_CASES / "cells.spice", folder / "top.spice")

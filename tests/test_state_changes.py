@@ -148,6 +148,45 @@ def test_changes_before_the_start_are_not_counted(tmp_path):
     assert figure(run(tmp_path, vectors), "state_changes") == 0
 
 
+def test_changes_while_the_supply_is_lost_are_not_counted(tmp_path):
+    vectors = quiet(TIME)
+    vectors["q"] = steps(TIME, 0, [(201e-9, 1), (700e-9, 0)])
+    vectors["vdd"] = steps(TIME, 1, [(650e-9, 0.5)])
+    assert figure(run(tmp_path, vectors), "state_changes") == 1
+    assert figure(run(tmp_path, vectors, extra=["--supply-floor", "1.5"]), "state_changes") == 0
+
+
+def cases(tmp_path, flips):
+    """One named raw a case, the flip-flop flipping at each time of its tuple."""
+    arguments = []
+    for number, times in enumerate(flips):
+        vectors = quiet(TIME)
+        vectors["q"] = steps(TIME, 0, [(201e-9, 1)] + [(at, index % 2) for index, at in enumerate(times)])
+        raw = tmp_path / f"case{number}.raw"
+        write_raw(raw, vectors)
+        arguments.append(f"case{number}={raw}")
+    command = [sys.executable, str(ROOT / "scripts/state_changes.py"), "--netlist", str(CASES / "cells.spice"),
+               "--deck", str(CASES / "deck.sp"), "--supply", "vdd", "--start", "100n"]
+    for argument in arguments:
+        command += ["--raw", argument]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("flips", [((600e-9, 700e-9), ()), ((), (600e-9, 700e-9))])
+def test_named_runs_count_each_and_in_all(flips, tmp_path):
+    done = cases(tmp_path, flips)
+    assert [figure(done, f"case{number}_state_changes") for number in range(2)] == [len(times) for times in flips]
+    assert figure(done, "state_changes") == 2
+
+
+def test_bad_case_name_fails(tmp_path):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, quiet(TIME))
+    command = [sys.executable, str(ROOT / "scripts/state_changes.py"), "--netlist", str(CASES / "cells.spice"),
+               "--deck", str(CASES / "deck.sp"), "--raw", f"Bad-Case={raw}", "--supply", "vdd", "--start", "100n"]
+    assert subprocess.run(command, capture_output=True, text=True).returncode != 0
+
+
 # ----------------------------------------------------------------------------
 # Plate cycles
 # ----------------------------------------------------------------------------

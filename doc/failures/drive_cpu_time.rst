@@ -123,6 +123,18 @@ at the four corners and at ss_passives_low and ff_hot_low_supply, but its
 supply current was 5 % below the figure of the tighter runs and its levels
 1 % above, both on the optimistic side. The default was kept.
 
+Later, on the tree with the flip-flops' weak keepers and a run cut to its
+first 30 us at tt (``signoff sim`` of a copy of the drive bench, Newton
+iterations): the clock source's ramps lengthened from 2 to 10 ns, so that
+each of its four breakpoints a period leaves a longer step to restart from,
+took 38,780 iterations against 42,287, and 20 ns ramps 36,983; the kit
+buffer turns the 10 ns ramps into 1.4 ns rising and 2.2 ns falling edges at
+the pin, and the benches now use them. A 20 ns bound on the time step in
+place of 50 ns, which the weak keepers need, added under 1 % (39,059). A
+clock source without breakpoints took 26,496 iterations but stepped over
+whole clock edges (doc/failures/latch_flips_step_control.rst), and device
+bypass changed the supply current, as above.
+
 Fix. None within the options: the budget needs about half the device
 evaluations of the present run. What would reach it is a change of the
 circuit or of the bench's definition (fewer transistors on the clock's path,

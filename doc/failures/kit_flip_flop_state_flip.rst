@@ -19,9 +19,8 @@ node charge above the tolerance. Every restart now begins with phase b at all
 four corners.
 
 The sequencer's synthesised netlist met the same fault in the whole macro
-(false restarts and a stuck count), and its dfrtp_1 and dfstp_1 were for a
-time simulated with these netlists. They no longer are: a netlist that will
-not be built showed other delays and ignored clock pulses that the kit's cell
-captures. The sequencer now simulates the kit's cells from Magic's extraction
-of their layouts, and the step control was changed instead
+(false restarts and a stuck count). Its dfrtp_1 and dfstp_1 can be simulated
+from Magic's extraction of their layouts (make SEQUENCER_FLOPS=kit), which
+held only with a tighter charge tolerance than CI can afford, so the
+whole-macro benches simulate them with these netlists
 (doc/failures/latch_flips_step_control.rst).

@@ -78,11 +78,36 @@ minutes. A CI run whose eight first drive runs were still running after 27
 minutes would have needed about two hours for its 20 drive runs and four
 modes runs, over CI's limit.
 
-Decision, for now. The whole-macro benches keep the sequencer on the
-project's own flip-flops and ngspice's default tolerance, as the landed
-macro did, and every whole-macro bench counts stray changes and missing
-plate cycles, so each run says whether its figures hold. The kit's extracted
-flip-flops stay one make variable away (SEQUENCER_FLOPS=kit), and chgtol =
-1e-16 is the setting that held them in the drive run at tt and the
-high-impedance run. A step control that holds every latch
-within the CPU budget is open (signoff/pending).
+Mechanism. A drive run cut to 30 us at tt
+(``signoff sim`` of a copy of the drive bench, every storage node of the
+run-capture flip-flop saved) repeated the CI run's stray change at 14.78 us:
+one accepted 3 ns step carried the clock driver's ck2_b from 1.8 V to 0 V,
+and within that same step every node of the run-capture flip-flop, whose
+clock, data and reset were steady, took its other state. The trapezoidal
+step solves for the end of the step, and when its 2C/h (13 uS for 20 fF in
+3 ns) is small against the loop's own drive (160 uA from a minimum inverter),
+a storage loop has a second solution in its other state, which Newton's
+iteration can land in while the rest of the circuit jumps. Cut at 15 us, the
+run with that flip-flop on an ideal supply of its own showed no change, and
+the run with 200 pF added on VDD lost that change but showed another, in a
+skip flip-flop at 13.28 us, so a quieter supply does not remove the fault.
+
+Fix. Every loop of the project's flip-flops and latch now closes through a
+weak keeper inverter (0.42/4 um NMOS and 0.42/2 um hvt PMOS, 13 and 5 uA at
+tt), which cannot swing its 20 fF storage node across the switching point
+within a step of up to about 5 ns, so a step can no longer land the loop in
+its other state. The 30 us cut then counted no stray change at tt, ss_cold
+and ff_hot, at 42,287 Newton iterations at tt against 44,521 before.
+
+A clock source without breakpoints (a smooth tanh of a sine into the same
+kit buffer) took 26,496 iterations for the same cut, but its steps crossed
+whole clock edges, and it counted 19 stray changes, so the source's corners
+stay breakpoints.
+
+Decision. The whole-macro benches simulate the sequencer with the project's
+flip-flops, with their weak keepers, at ngspice's default tolerance, and
+every whole-macro bench counts stray changes and missing plate cycles, so
+each run says whether its figures hold. The kit's extracted flip-flops stay
+one make variable away (SEQUENCER_FLOPS=kit); their keepers are minimum
+devices, and chgtol = 1e-16 is the setting that held them in the drive run
+at tt and the high-impedance run, at a cost CI cannot carry (signoff/pending).

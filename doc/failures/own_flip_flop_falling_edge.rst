@@ -13,8 +13,13 @@ an inverter delay later. For that delay the two latches are open together,
 and data that changed while the clock was high races through to the output.
 The 20 fF on each storage node slows the race but does not stop it at tt.
 
-Fix. Not made yet. The slave must close before the master opens, for
-example with the master's and slave's gates taken from two clock phases of
-the cell's own non-overlapping pair, or with the data path held by a keeper
-that the slave's clock releases. Until then the state count reports each such
-capture, and the drive bench's row on it stays open (signoff/pending).
+Fix. Each flip-flop now buffers its clock twice, and all four transmission
+gates take their gates from the two local copies (clkb and clk_buffered),
+as the kit's dfrtp_1 does. At a falling clock edge the slave's PMOS and the
+master's NMOS switch together on clkb, and the master's PMOS opens as the
+slave's NMOS closes, when clk_buffered falls one inverter delay later. The two
+latches are then open together only through their NMOS devices, for the
+delay of one lightly loaded inverter, against the two 20 fF nodes that data
+must cross to reach the slave. A drive run at tt with the fix
+(``signoff sim signoff/gaylift_pump.toml drive --corner tt --samples 0``)
+counted no stray change and no missing plate cycle.

@@ -15,7 +15,7 @@ vlogic   vlogic   0      pwl(0 0 2u {vdd})
 * Stimulus
 * ----------------------------------------------------------------------------
 * Wake at 4 us with drive held high, so outp pumps for the rest of the run.
-vclk     clk_src  0      pulse(0 {vdd} 0 2n 2n 248n 500n)
+vclk     clk_src  0      pulse(0 {vdd} 0 10n 10n 240n 500n)
 vpd      pd_src   0      pwl(0 {vdd} 4u {vdd} 4.002u 0)
 vhiz     hiz_src  0      0
 vdrive   drv_src  0      pwl(0 0 2u {vdd})
@@ -40,12 +40,30 @@ cloadn   outn     0      10p
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-.save v(outp) v(xdut.vmid)
-.tran 50n 44u uic
+* Every flip-flop's and latch's clock, data, asynchronous input and output,
+* and the high pump's plates, are saved for the state count.
+.save v(outp) v(xdut.vmid) v(vdd) v(clk) v(ready)
++      v(xdut.xcore.xside_p_plate_a) v(xdut.xcore.xside_p_plate_b)
++      v(xdut.skip) v(xdut.skip_shifted) v(xdut.clock_enable) v(xdut.reference_enable)
++      v(xdut.xsequencer.gated_clock) v(xdut.xsequencer.enable)
++      v(xdut.xsequencer.released) v(xdut.xsequencer.released_d)
++      v(xdut.xsequencer.count_0) v(xdut.xsequencer.count_0_d)
++      v(xdut.xsequencer.count_1) v(xdut.xsequencer.count_1_d)
++      v(xdut.xsequencer.count_2) v(xdut.xsequencer.count_2_d)
++      v(xdut.xsequencer.hiz_meta) v(xdut.xsequencer.hiz_sync)
++      v(xdut.xsequencer.power_down_meta) v(xdut.xsequencer.power_down_sync)
++      v(xdut.xclock.ck1_b) v(xdut.xclock.ck2_b) v(xdut.xclock.skipping) v(xdut.xclock.skipping_shifted)
++      v(xdut.xclock.allow_p) v(xdut.xclock.allow_n) v(xdut.xclock.running_p) v(xdut.xclock.running_n)
++      v(xdut.xregulator.clock_p) v(xdut.xregulator.clock_n) v(xdut.xregulator.high_d)
++      v(xdut.xregulator.decision) v(xdut.xregulator.decision_shifted)
+* time step bound as in the drive bench
+.tran 20n 44u uic
 
 .control
+set filetype=binary
 run
 rusage all
+write macro.raw
 
 * settled level as on the drive bench, last 2 us, and the 2 us before for drift
 meas tran out_v        avg v(outp)      from=42u to=44u
