@@ -49,7 +49,7 @@ Xbn2   out   drive vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5 ad=2.4 as=
 * ----------------------------------------------------------------------------
 * One side: three shifters, two-stage high pump, reset stacks
 * ----------------------------------------------------------------------------
-.subckt hv_core_side vdd vss vmid phase_a phase_b feed reset vcas out
+.subckt hv_core_side vdd vss vmid phase_a phase_b feed reset vcas vdd_lost out
 
 * plate and feed drivers
 Xshift_a    vdd vss vmid phase_a plate_a hv_core_shifter
@@ -94,6 +94,12 @@ Xmid_switch  middle_low reset vss        vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 * node left above its split drags node 2 and node 1 below ground through the
 * upper capacitor, by about 0.7 V for each volt of offset.
 
+* supply-loss discharge beside the lower switch
+Xdischarge lower vdd_lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 pd=2.04 ps=2.04
+* Gated from vcas through vdd_lost once VDD is gone, so the output empties
+* through the cascode. The 2 um length keeps its leakage off the output
+* while VDD is up and its gate is held at ground.
+
 .ends hv_core_side
 
 * ============================================================================
@@ -103,14 +109,20 @@ Xmid_switch  middle_low reset vss        vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 + reset_p reset_n outp outn
 
 * sides
-Xside_p vdd vss vmid phase_a_p phase_b_p feed_p reset_p vcas outp hv_core_side
-Xside_n vdd vss vmid phase_a_n phase_b_n feed_n reset_n vcas outn hv_core_side
+Xside_p vdd vss vmid phase_a_p phase_b_p feed_p reset_p vcas vdd_lost outp hv_core_side
+Xside_n vdd vss vmid phase_a_n phase_b_n feed_n reset_n vcas vdd_lost outn hv_core_side
 
 * vcas hold
 Xhold   vcas vss  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 Xfloor  vdd  vcas hv_core_diode
-Xclamp  vmid vmid vcas vcas sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+Xclamp  vdd_lost vmid vcas vcas sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * 2 pF keeps the cascode gate-drain coupling of an output edge below 20 mV
 * clamp at Vmid plus one PMOS threshold
+
+* supply-loss detector
+Xpresent vdd_lost vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
+* Holds vdd_lost at ground and takes the clamp's current while VDD is up.
+* Once VDD is below its threshold, vdd_lost floats up to vcas through the
+* clamp, which then no longer drains vcas into a falling Vmid.
 
 .ends hv_core

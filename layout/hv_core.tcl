@@ -20,6 +20,8 @@ set size(pair_cascode) {w 0.42 l 0.5}
 set size(top_switch)   {w 0.42 l 0.5}
 set size(mid_switch)   {w 0.42 l 8}
 set size(clamp)        {w 1    l 2}
+set size(present)      {w 0.42 l 0.5}
+set size(discharge)    {w 0.42 l 2}
 set size(junction)     {w 3.16 l 3.16}
 set size(cap1)         {w 45   l 45}
 set size(cap2)         {w 63   l 63}
@@ -395,6 +397,8 @@ mos pair_cascode sky130_fd_pr__nfet_g5v0d10v5 $size(pair_cascode)
 mos top_switch   sky130_fd_pr__nfet_g5v0d10v5 $size(top_switch)
 mos mid_switch   sky130_fd_pr__nfet_g5v0d10v5 $size(mid_switch)
 mos clamp        sky130_fd_pr__pfet_g5v0d10v5 $size(clamp)
+mos present      sky130_fd_pr__nfet_g5v0d10v5 $size(present)
+mos discharge    sky130_fd_pr__nfet_g5v0d10v5 $size(discharge)
 junction junction $size(junction)
 mim cap1 $size(cap1)
 mim cap2 $size(cap2)
@@ -518,7 +522,8 @@ set shifters_right [expr {$x - $group_gap}]
 
 # pump and reset devices
 set channel_one_nets {vdd vss vmid phase_a phase_b feed plate_a plate_b feed_line node1
-                      node2 middle out charge1 charge2 vcas lower node2_low middle_low}
+                      node2 middle out charge1 charge2 vcas lower node2_low middle_low
+                      vdd_lost}
 set channel_one_base [expr {$shifter_edge + 1.0}]
 set channel_one_top [channel side.one $channel_one_base $channel_one_nets]
 
@@ -526,11 +531,11 @@ set row_y [expr {$channel_one_top + 2.0 + $dnwell_half + 1.5}]
 set row_right [row pump 2.0 $row_y [list \
     din junction $diode_gap  d12 junction $diode_gap  dout junction $diode_gap \
     dc1 junction $diode_gap  dc2 junction $diode_gap  dc3 junction $group_gap \
-    cascode cascode $device_gap  switch switch $device_gap \
+    cascode cascode $device_gap  switch switch $device_gap  discharge discharge $device_gap \
     top_cascode pair_cascode $device_gap  top_switch top_switch $device_gap \
     mid_cascode pair_cascode $device_gap  mid_switch mid_switch 0]]
 lassign [row_span pump] low high
-set channel_two_top [channel side.two [expr {$high + 0.5}] {vcas reset}]
+set channel_two_top [channel side.two [expr {$high + 0.5}] {vcas reset vdd_lost}]
 
 # shifter ports into channel one
 foreach {instance in_net out_net} {
@@ -568,14 +573,17 @@ foreach {instance drain source gate} {
     top_switch  node2_low  vss        reset
     mid_cascode middle     middle_low vcas
     mid_switch  middle_low vss        reset
+    discharge   lower      vss        vdd_lost
 } {
     connect side.one $drain  $instance a
     connect side.one $source $instance b
     connect side.one vss     $instance body
     connect side.two $gate   $instance gate
 }
-trunk vcas [free_x [expr {$row_right + 2.0}] [track_y side.one vcas] [track_y side.two vcas]] \
-    {side.one side.two}
+foreach net {vcas vdd_lost} {
+    trunk $net [free_x [expr {$row_right + 2.0}] [track_y side.one $net] [track_y side.two $net]] \
+        {side.one side.two}
+}
 
 # pump capacitors, above the rows
 set cap_y [expr {$channel_two_top + 3.0}]
@@ -618,7 +626,7 @@ plate_wire side.one middle  cap2b top    0.5
 plate_wire side.one plate_b cap2b bottom 0.25
 
 # shared nets at the inner edge, the side's own ports at the outer edge
-foreach net {vdd vss vmid vcas} {reach side.one $net 0}
+foreach net {vdd vss vmid vcas vdd_lost} {reach side.one $net 0}
 reach side.two vcas 0
 foreach net {phase_a phase_b feed out} {reach side.one $net $side_right}
 reach side.two reset $side_right
@@ -638,31 +646,46 @@ place hv_core_side $centre 0
 place hv_core_side [expr {-$centre}] 0 h
 
 # shared nets across the centre
-foreach {lane net} {side.one vdd side.one vss side.one vmid side.one vcas side.two vcas} {
+foreach {lane net} {side.one vdd side.one vss side.one vmid side.one vcas side.one vdd_lost
+                     side.two vcas} {
     horizontal m2 [track_y $lane $net] [expr {-$centre - 0.5}] [expr {$centre + 0.5}] $wire_m2
 }
 
-# vcas hold: floor diode and clamp below channel two, capacitor above
-set at(floor) [list junction -8.0 $row_y]
-place junction -8.0 $row_y
-set at(clamp) [list clamp 8.0 $row_y]
-place clamp 8.0 $row_y
-foreach {instance name net} {floor anode vdd floor cathode vcas clamp a vmid clamp b vcas clamp body vcas} {
+# vcas hold: floor diode, clamp and supply-loss detector below channel two,
+# capacitor above
+foreach {instance cell x} {floor junction -8.0 clamp clamp 8.0 present present 16.0} {
+    set at($instance) [list $cell $x $row_y]
+    place $cell $x $row_y
+}
+foreach {instance name net} {
+    floor   anode   vdd
+    floor   cathode vcas
+    clamp   a       vdd_lost
+    clamp   b       vcas
+    clamp   body    vcas
+    present a       vdd_lost
+    present b       vss
+    present body    vss
+} {
     lassign [terminal $instance $name] x y width
     set ty [track_y side.one $net]
     vertical m1 $x $y $ty $width
     via via1 $x $ty
 }
-# The clamp's gate goes to vmid over channel two and back down on metal3.
-lassign [terminal clamp gate] gx gy width
-set gate_y [expr {[track_y side.two reset] + 1.5}]
-vertical m1 $gx $gy $gate_y $width
-via via1 $gx $gate_y
-set drop_x [expr {$gx + 3.0}]
-horizontal m2 $gate_y $gx $drop_x $wire_m2
-via via2 $drop_x $gate_y
-m3_run $drop_x [track_y side.one vmid] $gate_y
-via via2 $drop_x [track_y side.one vmid]
+
+# The clamp's and the detector's gates go over channel two and back down on
+# metal3 to their tracks.
+set gate_y [expr {$channel_two_top + 1.0}]
+foreach {instance net} {clamp vmid present vdd} {
+    lassign [terminal $instance gate] gx gy width
+    vertical m1 $gx $gy $gate_y $width
+    via via1 $gx $gate_y
+    set drop_x [expr {$gx + 3.0}]
+    horizontal m2 $gate_y $gx $drop_x $wire_m2
+    via via2 $drop_x $gate_y
+    m3_run $drop_x [track_y side.one $net] $gate_y
+    via via2 $drop_x [track_y side.one $net]
+}
 
 lassign $outline(hold) x1 y1 x2 y2
 set hold_x [expr {-($x1 + $x2) / 2.0}]
