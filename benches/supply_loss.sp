@@ -68,12 +68,13 @@ rhold    hold     outp   {r_hold}
 * ----------------------------------------------------------------------------
 * The breakpoints of this source hold the step to 50 ns while VDD is up, as
 * the 50 ns bound does in the drive bench. Once VDD is gone the step grows to
-* 5 ms, and the run goes on for 0.5 s, over the 10 ms in which Vmid drains.
-* Larger steps let trapezoidal integration throw an empty output to 9 V.
+* 0.5 ms, and the run goes on for 0.5 s, over the 10 ms in which Vmid drains.
+* Larger steps let trapezoidal integration throw an empty output to 9 V: at
+* 5 ms an output emptied by the discharge switches rang up to 12 V at ff_hot.
 vstep    step     0      dc 0 pulse(0 1m 0 50n 50n 0 100n {t_gone/100n})
 rstep    step     0      1k
 
-.tran 50n 0.5 0 5m uic
+.tran 50n 0.5 0 0.5m uic
 
 .control
 set filetype=binary
