@@ -26,12 +26,12 @@ same as over the rest of the loaded span.
    and the run ended 10 us after it.
 3. Dip search. The dip was looked for over every window from the step to the
    end of the loaded span, so a trough of the skip beat 13 us after the step
-   could be read as the dip (31.1 us in the run of commit 0345bfe).
+   could be read as the dip (31.1 us in a run of the tree of commit 0345bfe).
 4. Tap settling. With one compensation pair the tap took 0.392 of the
    divider top when the divider switched on, and relaxed to 0.399 over about
    30 us. The trip point therefore fell by about 0.8 % (24 mV of vmid)
    between the light-load span and the loaded span, and that drift made up
-   most of the 40 mV dip at tt in the run of commit 0345bfe. With the four
+   most of the 40 mV dip at tt in that run. With the four
    pairs of the level input (33.6 pF on the string) the tap starts at 0.398
    and moves by 0.2 %, so the dip is now mostly the loop's own load
    regulation.
