@@ -401,18 +401,18 @@ Clock. clk is a 2 MHz square wave. It may run in power-down. With clk stopped
 the outputs stay reset, and a high-impedance entry completes only once clk
 runs.
 
-Supply loss. power_down must be raised before vdd falls below 1.5 V, as a
+Supply loss. power_down should be raised before vdd falls below 1.5 V, as a
 brown-out detector would do it, so that both outputs are reset while the
-reset switches still have their gate drive. Without it a pumped output keeps
-its charge while the reset cascode's gate follows Vmid down, and the
-cascode's gate-drain voltage passes its 5.5 V rating (6.61 V at tt and
-6.84 V at ff_hot on the supply-loss bench, extracted core, signoff sim on the
-tree of commit 756e9a8). While vdd is absent, at most 5.0 V may be
-held on an electrode from outside: the cascode's gate then has no source and
-discharges, and the held voltage settles across the cascode's gate (4.81 V at
-tt and 5.00 V at ff_hot for 5.0 V held, 5.75 V and 6.00 V for 6 V held, on
-the schematic). doc/failures/cascode_gate_after_supply_loss.rst gives the
-circuit that removes the first condition, which is not yet drawn.
+reset switches still have their gate drive. Without it, a detector in the
+core (an NMOS with its gate on vdd) releases a discharge switch beside each
+lower reset switch once vdd has fallen below about 0.4 V, and the output
+empties within a few microseconds while the cascode's gate is still held
+(largest gate stress 4.37 V at tt and 4.65 V at ff_hot on the supply-loss
+bench, extracted core, signoff sim on the tree of commit 0cb4e5a). While vdd
+is absent, at most 5.0 V may be held on an electrode from outside: the
+cascode's gate then has no source and discharges, and the held voltage
+settles across the cascode's gate (4.81 V at tt and 5.00 V at ff_hot for
+5.0 V held, 5.75 V and 6.00 V for 6 V held, same runs).
 
 7. Layout
 =========
