@@ -35,6 +35,12 @@ ELEMENTS = {
 # delay of the cells at ss_cold.
 CAUSE_WINDOW = 5e-9
 
+# Data that changes within CAUSE_WINDOW before a clock edge, or during it, may
+# leave the master latch metastable, and the output may then settle either way
+# up to this long after the edge (a synchroniser's first stage does this by
+# design; its second stage samples a whole period later).
+RESOLUTION = 100e-9
+
 # A side's pumping starts within this many clock periods of its window's start,
 # after the run capture, and is not counted as missing before then.
 START_PERIODS = 3
@@ -120,7 +126,8 @@ def vector(vectors, node, points):
     return vectors[node]
 
 
-def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WINDOW, supply_floor=0.0):
+def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WINDOW, supply_floor=0.0,
+                        resolution=RESOLUTION):
     """[(path, time, value)] of output changes that no clock edge or asynchronous input explains,
     while the supply is at or above supply_floor."""
     time = vectors["time"]
@@ -132,6 +139,7 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
         kind, _, forced = ELEMENTS[model]
         clock_levels = logic_state(vector(vectors, clock, points), supply)
         data_level = vector(vectors, data, points) > 0.5 * supply
+        data_changes = time[1:][data_level[1:] != data_level[:-1]]
         async_state, _ = logic_state(vector(vectors, asynchronous, points), supply)
         output_levels = logic_state(vector(vectors, output, points), supply)
         rising = [(low, high) for low, high, value in changes(time, clock_levels, 0.0) if value == 1]
@@ -151,6 +159,10 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
                          if high >= earliest - window and low <= latest]
                 if any(np.any(data_level[edge] == bool(value)) and np.any(async_state[edge] == 1)
                        for edge in edges):
+                    continue
+                if any(low <= latest and earliest <= high + resolution
+                       and np.any((data_changes >= low - window) & (data_changes <= high))
+                       for low, high in rising):
                     continue
             stray.append((f"{path} {output}", latest, value))
     return stray

@@ -148,6 +148,14 @@ def test_changes_before_the_start_are_not_counted(tmp_path):
     assert figure(run(tmp_path, vectors), "state_changes") == 0
 
 
+@pytest.mark.parametrize("data_at, fall_at, stray", [(197e-9, 240e-9, 0), (150e-9, 240e-9, 1), (197e-9, 350e-9, 1)])
+def test_metastable_master_may_settle_late(data_at, fall_at, stray, tmp_path):
+    vectors = quiet(TIME)
+    vectors["d"] = steps(TIME, 0, [(data_at, 1)])
+    vectors["q"] = steps(TIME, 0, [(202e-9, 1), (fall_at, 0)])
+    assert figure(run(tmp_path, vectors), "state_changes") == stray
+
+
 def test_changes_while_the_supply_is_lost_are_not_counted(tmp_path):
     vectors = quiet(TIME)
     vectors["q"] = steps(TIME, 0, [(201e-9, 1), (700e-9, 0)])

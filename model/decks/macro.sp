@@ -42,7 +42,8 @@ cloadn   outn     0      10p
 * ----------------------------------------------------------------------------
 * Every flip-flop's and latch's clock, data, asynchronous input and output,
 * and the high pump's plates, are saved for the state count.
-.save v(outp) v(xdut.vmid) v(vdd) v(clk) v(ready)
+.save v(outp) v(xdut.vmid) v(vdd) v(clk) v(ready) v(power_down) v(hiz) v(drive)
++      v(xdut.reset_p) v(xdut.reset_n) v(xdut.run_p) v(xdut.run_n) v(xdut.precharge)
 +      v(xdut.xcore.xside_p_plate_a) v(xdut.xcore.xside_p_plate_b)
 +      v(xdut.skip) v(xdut.skip_shifted) v(xdut.clock_enable) v(xdut.reference_enable)
 +      v(xdut.xsequencer.gated_clock) v(xdut.xsequencer.enable)
