@@ -6,11 +6,12 @@
 * capacitors were added while the simulator's charge tolerance hid nodes of
 * smaller charge (doc/failures/kit_flip_flop_state_flip.rst).
 *
-* Every storage loop closes through one weak keeper inverter (0.42/12 um
-* NMOS and 0.42/4 um hvt PMOS, 4.5 and 2.3 uA at tt), so that a time step
-* of up to the benches' 20 ns bound cannot carry a loop into its other
-* state, because the keeper cannot swing the loop's 40 fF across the
-* switching point within one step (doc/failures/latch_flips_step_control.rst).
+* Every storage loop of the flip-flops closes through one weak keeper
+* inverter (0.42/12 um NMOS and 0.42/4 um hvt PMOS, 4.5 and 2.3 uA at tt),
+* so that a time step of up to the benches' 20 ns bound cannot carry a loop
+* into its other state, because the keeper cannot swing the loop's 40 fF
+* across the switching point within one step
+* (doc/failures/latch_flips_step_control.rst).
 * Both transmission gates of a flip-flop take their gates from the local
 * pair clkb and clk_buffered, so the slave closes before the master opens
 * (doc/failures/own_flip_flop_falling_edge.rst).
@@ -112,14 +113,17 @@ xctl_n  ctl_i  set_b  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 xctl_p  ctl_i  set_b  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * latch, open while gate is low
+* Its keeper stays a minimum inverter: the comparator's decision can arrive
+* as the latch closes, and a weak keeper left it resolving for 80 ns at
+* ss_cold, past the clock driver's sampling of skip.
 xtg1_n  m1     gateb  d     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtg1_p  m1     gate   d     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm2_n1  m2     m1     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2_n2  m2     ctl_i  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2_p1  m2     m1     m2_s  vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm2_p2  m2_s   ctl_i  vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmf_n   mf     m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=12   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmf_p   mf     m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf_n   mf     m2     vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf_p   mf     m2     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtg2_n  m1     gate   mf    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtg2_p  m1     gateb  mf    vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
