@@ -92,12 +92,21 @@ run with that flip-flop on an ideal supply of its own showed no change, and
 the run with 200 pF added on VDD lost that change but showed another, in a
 skip flip-flop at 13.28 us, so a quieter supply does not remove the fault.
 
-Fix. Every loop of the project's flip-flops and latch now closes through a
-weak keeper inverter (0.42/4 um NMOS and 0.42/2 um hvt PMOS, 13 and 5 uA at
-tt), which cannot swing its 20 fF storage node across the switching point
-within a step of up to about 5 ns, so a step can no longer land the loop in
-its other state. The 30 us cut then counted no stray change at tt, ss_cold
-and ff_hot, at 42,287 Newton iterations at tt against 44,521 before.
+Fix. Every loop of the project's flip-flops now closes through a weak
+keeper inverter, which cannot swing its loop's storage nodes across the
+switching point within one step, so a step can no longer land the loop in
+its other state. A first keeper of 0.42/4 um NMOS and 0.42/2 um hvt PMOS
+(13 and 5 uA at tt) gave no stray change in the 30 us cut at tt, ss_cold
+and ff_hot (42,287 Newton iterations at tt against 44,521 before), but a
+regulator latch still flipped in a 23 ns step at tt, and again in the whole
+run at ss_cold. The keeper is now 0.42/12 um NMOS and
+0.42/4 um hvt PMOS (4.5 and 2.3 uA at tt), and the benches bound the step at
+20 ns, within what it can hold against; the 30 us cut then counted no stray
+change at the four corners. The regulator's two skip latches keep a minimum
+keeper, because the comparator's decision can arrive as a latch closes and a
+weak keeper left it resolving for 80 ns at ss_cold; their input is now
+driven by a buffer instead of the comparator's weak output
+(doc/failures/skip_latch_kickback.rst).
 
 A clock source without breakpoints (a smooth tanh of a sine into the same
 kit buffer) took 26,496 iterations for the same cut, but its steps crossed
@@ -105,7 +114,8 @@ whole clock edges, and it counted 19 stray changes, so the source's corners
 stay breakpoints.
 
 Decision. The whole-macro benches simulate the sequencer with the project's
-flip-flops, with their weak keepers, at ngspice's default tolerance, and
+flip-flops, with their weak keepers, at ngspice's default tolerance and a
+20 ns step bound, and
 every whole-macro bench counts stray changes and missing plate cycles, so
 each run says whether its figures hold. The kit's extracted flip-flops stay
 one make variable away (SEQUENCER_FLOPS=kit); their keepers are minimum
