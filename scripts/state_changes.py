@@ -152,6 +152,11 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
             if kind == LATCH:
                 if np.any(clock_levels[0][span] == 0):
                     continue
+                # A time step that ends just before the gate opens may already
+                # carry the output to the data that the open latch passes.
+                ahead = (time > latest) & (time <= latest + window)
+                if np.any((clock_levels[0] == 0) & ahead & (data_level == bool(value))):
+                    continue
             else:
                 # Data or a reset release that changes within the edge's own interval
                 # may be taken either way.

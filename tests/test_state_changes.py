@@ -156,6 +156,16 @@ def test_metastable_master_may_settle_late(data_at, fall_at, stray, tmp_path):
     assert figure(run(tmp_path, vectors), "state_changes") == stray
 
 
+@pytest.mark.parametrize("change_at, data, stray", [(347e-9, 1, 0), (347e-9, 0, 1), (320e-9, 1, 1)])
+def test_latch_may_take_its_data_one_step_before_opening(change_at, data, stray, tmp_path):
+    """The latch's output rises at change_at, and its gate opens at 350 ns onto data."""
+    vectors = quiet(TIME)
+    vectors["gate"] = steps(TIME, 1, [(350e-9, 0), (500e-9, 1)])
+    vectors["d2"] = steps(TIME, data, [])
+    vectors["q2"] = steps(TIME, 0, [(change_at, 1)] + ([] if data else [(351e-9, 0)]))
+    assert figure(run(tmp_path, vectors), "state_changes") == stray
+
+
 def test_changes_while_the_supply_is_lost_are_not_counted(tmp_path):
     vectors = quiet(TIME)
     vectors["q"] = steps(TIME, 0, [(201e-9, 1), (700e-9, 0)])
