@@ -35,10 +35,11 @@ ELEMENTS = {
 # delay of the cells at ss_cold.
 CAUSE_WINDOW = 5e-9
 
-# Data that changes within CAUSE_WINDOW before a clock edge, or during it, may
-# leave the master latch metastable, and the output may then settle either way
-# up to this long after the edge (a synchroniser's first stage does this by
-# design; its second stage samples a whole period later).
+# Data that changes, or an asynchronous input that is released, within
+# CAUSE_WINDOW before a clock edge or during it (a setup or recovery
+# violation) may leave the master latch metastable, and the output may then
+# settle either way up to this long after the edge. A synchroniser's first
+# stage does this by design, and its second stage samples a period later.
 RESOLUTION = 100e-9
 
 # A side's pumping starts within this many clock periods of its window's start,
@@ -141,6 +142,8 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
         data_level = vector(vectors, data, points) > 0.5 * supply
         data_changes = time[1:][data_level[1:] != data_level[:-1]]
         async_state, _ = logic_state(vector(vectors, asynchronous, points), supply)
+        released = async_state >= 1
+        releases = time[1:][released[1:] & ~released[:-1]]
         output_levels = logic_state(vector(vectors, output, points), supply)
         rising = [(low, high) for low, high, value in changes(time, clock_levels, 0.0) if value == 1]
         for earliest, latest, value in changes(time, output_levels, start):
@@ -166,7 +169,8 @@ def count_state_changes(vectors, elements, supply_node, start, window=CAUSE_WIND
                        for edge in edges):
                     continue
                 if any(low <= latest and earliest <= high + resolution
-                       and np.any((data_changes >= low - window) & (data_changes <= high))
+                       and (np.any((data_changes >= low - window) & (data_changes <= high))
+                            or np.any((releases >= low - window) & (releases <= high)))
                        for low, high in rising):
                     continue
             stray.append((f"{path} {output}", latest, value))

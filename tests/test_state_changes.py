@@ -156,6 +156,14 @@ def test_metastable_master_may_settle_late(data_at, fall_at, stray, tmp_path):
     assert figure(run(tmp_path, vectors), "state_changes") == stray
 
 
+@pytest.mark.parametrize("release_at, stray", [(197e-9, 0), (150e-9, 1)])
+def test_reset_released_just_before_the_edge_may_settle_late(release_at, stray, tmp_path):
+    vectors = quiet(TIME)
+    vectors["rb"] = steps(TIME, 0, [(release_at, 1)])
+    vectors["q"] = steps(TIME, 0, [(202e-9, 1), (240e-9, 0)])
+    assert figure(run(tmp_path, vectors), "state_changes") == stray
+
+
 @pytest.mark.parametrize("change_at, data, stray", [(347e-9, 1, 0), (347e-9, 0, 1), (320e-9, 1, 1)])
 def test_latch_may_take_its_data_one_step_before_opening(change_at, data, stray, tmp_path):
     """The latch's output rises at change_at, and its gate opens at 350 ns onto data."""
