@@ -95,17 +95,16 @@ worst value and the corner where it was found, at 1.62 V for ss_cold, 1.8 V
 for tt and 1.98 V for ff_cold and ff_hot, with 10 pF on each output and a
 10 kHz drive.
 
-The table below predates the present tree, its new corners and its
-changes; the README's section 5 gives the figures of the CI run of commit
-756e9a8 on the new corners, and signoff/pending the rows still missed.
+signoff/pending lists the rows still missed, with their figures.
 
 .. results: written by scripts/results_table.py
 
-The table below is signoff's spec/table.md of the CI run of 2026-12-23 on commit 0345bfe (bash .ci/run in a clean clone with an empty HOME).
+The table below is signoff's spec/table.md of the CI run of commit 46e7e28.
 Every whole-macro figure comes from the extracted high-voltage core (Magic's
-extraction of layout/hv_core.tcl with its wiring capacitance) and the other blocks'
-schematics with estimated wire loads. The logic rows come from Icarus and the stock
-OpenROAD flow.
+extraction of layout/hv_core.tcl with its wiring capacitance, each MIM's plate
+coupling counted once and the kit's deep n-well capacitance on each junction) and
+the other blocks' schematics with estimated wire loads, the sequencer with the
+project's own flip-flops. The logic rows come from Icarus and the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -120,147 +119,147 @@ OpenROAD flow.
      - Status
    * - Settled output high level, lower side
      - at least 6
-     - 7.1619
+     - 7.1148
      - V
      - ss_cold
-     - 7.1619
-     - 7.5669
+     - 7.1148
+     - 7.6133
      - met on the schematic
    * - Difference of the two sides' settled high levels under mismatch
      - at most 2
-     - 0.49238
+     - 0.29615
      - %
-     - tt sample 16
-     - 0.020337
-     - 0.49238
+     - tt sample 3
+     - 0.015349
+     - 0.29615
      - met on the schematic
    * - Highest output level in the measured period, either side
      - at most 9.5
-     - 7.5896
+     - 7.6233
      - V
      - ff_hot
-     - 7.1995
-     - 7.5896
+     - 7.1327
+     - 7.6233
      - met on the schematic
    * - Largest gate-source or gate-drain voltage of any 5 V MOS device
      - at most 5.5
-     - 4.6743
+     - 4.6678
      - V
      - ff_hot
-     - 4.2028
-     - 4.6743
+     - 4.12
+     - 4.6678
      - met on the schematic
    * - Largest drain-source, drain-body or source-body voltage of any 5 V MOS device
      - at most 10.5
-     - 8.0048
+     - 7.9969
      - V
-     - tt
-     - 7.8417
-     - 8.0048
+     - ff_hot
+     - 7.6419
+     - 7.9969
      - met on the schematic
    * - Largest voltage across any capacitor of the kit
      - at most 5
-     - 4.0553
+     - 4.0276
      - V
      - ff_hot
-     - 3.7074
-     - 4.0553
+     - 3.5296
+     - 4.0276
      - met on the schematic
    * - Drive period over the rising edge's time constant, worse side
      - at least 14
-     - 27.896
+     - 28.96
      -  
-     - ff_cold
-     - 27.896
-     - 33.176
+     - tt
+     - 28.96
+     - 31.025
      - met on the schematic
    * - Output fall time from 90 % to 10 % at reset
      - at most 1
-     - 0.2172
+     - 0.20696
      - us
      - ss_cold
-     - 0.10137
-     - 0.2172
+     - 0.10493
+     - 0.20696
      - met on the schematic
    * - Power-down release to 90 % of the settled output
      - at most 50
-     - 12.824
+     - 15.819
      - us
      - ss_cold
-     - 11.318
-     - 12.824
+     - 11.28
+     - 15.819
      - met on the schematic
    * - Average supply current over the measured drive period
      - at most 60
-     - 42.604
+     - 41.633
      - uA
      - tt
-     - 42.604
-     - 42.604
+     - 41.633
+     - 41.633
      - met on the schematic
    * - Supply current in power-down, sequencer included
      - at most 200
-     - 38.017
+     - 39.863
      - nA
      - ff_hot
-     - 38.017
-     - 38.017
+     - 39.863
+     - 39.863
      - met on the schematic
    * - Output leakage in high-impedance mode with 6 V held on the electrode
      - at most 1
-     - 0.090563
+     - 0.094576
      - nA
      - tt temp=85
-     - 0.012081
-     - 0.090563
+     - 0.015739
+     - 0.094576
      - met on the schematic (stretch)
    * - Amplitude of the 10 kHz fundamental of outp minus outn
      - at least 8
-     - 9.247
+     - 9.2628
      - V
      - tt
-     - 9.247
-     - 9.247
+     - 9.2628
+     - 9.2628
      - met on the schematic
    * - Amplitude of the 10 kHz fundamental of outp minus outn, every corner
      - at least 6.97
-     - 8.9382
+     - 8.8436
      - V
-     - ff_cold
-     - 8.9382
-     - 9.3967
+     - ss_cold
+     - 8.8436
+     - 9.4763
      - met on the schematic
    * - Power-down release to the reference within 1 % of its final value
      - at most 10
-     - 3.046
+     - 2.699
      - us
      - ss_cold
-     - 1.8471
-     - 3.046
+     - 2.1832
+     - 2.699
      - met on the schematic
    * - Phase margin of the reference amplifier's loop
      - at least 45
-     - 85.189
+     - 85.765
      - deg
-     - ff_hot
-     - 85.189
-     - 87.328
+     - tt
+     - 85.765
+     - 86.538
      - met
    * - Vmid overshoot after a 30 uA load step
      - at most 25
-     - 1.3779
+     - 31.163
      - %
-     - ff_cold
-     - 0
-     - 1.3779
-     - met on the schematic
+     - tt
+     - 17.622
+     - 31.163
+     - missed on the schematic
    * - Model's settled output against the transistors'
      - at most 10
-     - 1.9609
+     - 1.6966
      - %
      - ff_hot
-     - 0.20131
-     - 1.9609
+     - 0.30178
+     - 1.6966
      - met on the schematic
    * - Mismatches between the sequencer and its reference model
      - at most 0
@@ -302,13 +301,189 @@ OpenROAD flow.
      - 0.137
      - 0.137
      - met
+   * - Vmid trip point at level 00 against its 2.4 V set point, absolute
+     - at most 3
+     - 1.5152
+     - %
+     - ff_hot
+     - 0.26517
+     - 1.5152
+     - met on the schematic
+   * - Vmid trip point at level 01 against its 2.7 V set point, absolute
+     - at most 3
+     - 1.5152
+     - %
+     - ff_hot
+     - 0.26515
+     - 1.5152
+     - met on the schematic
+   * - Vmid trip point at level 10 against its 3.0 V set point, absolute
+     - at most 3
+     - 1.8053
+     - %
+     - ff_hot
+     - 0.52017
+     - 1.8053
+     - met on the schematic
+   * - Vmid trip point at level 11 against its 3.2 V set point, absolute
+     - at most 3
+     - 1.8277
+     - %
+     - ff_hot
+     - 0.57288
+     - 1.8277
+     - met on the schematic
+   * - Highest output of hv_core alone with Vmid at 3.5 V
+     - at most 9.5
+     - 8.9534
+     - V
+     - ff_hot
+     - 8.5702
+     - 8.9534
+     - met on the schematic
+   * - Largest gate voltage of any 5 V MOS device with Vmid at 3.5 V
+     - at most 5.5
+     - 4.9073
+     - V
+     - ff_hot
+     - 4.6426
+     - 4.9073
+     - met on the schematic
+   * - Largest drain or junction voltage of any 5 V MOS device with Vmid at 3.5 V
+     - at most 10.5
+     - 9.3241
+     - V
+     - ff_hot
+     - 9.1324
+     - 9.3241
+     - met on the schematic
+   * - Largest voltage across any capacitor of hv_core with Vmid at 3.5 V
+     - at most 5
+     - 4.7817
+     - V
+     - ff_hot
+     - 4.537
+     - 4.7817
+     - met on the schematic
    * - Mid pump's open-circuit level, fitted from its block run
      - at least 3.5
-     - 3.835
+     - 3.8551
      - V
      - ss_cold
-     - 3.835
-     - 3.835
+     - 3.8551
+     - 3.8551
+     - met on the schematic
+   * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, supply-loss cases while VDD is at or above 1.5 V
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Gate stress, output pumped high, power_down raised as VDD falls through 1.5 V
+     - at most 5.5
+     - 4.6213
+     - V
+     - ff_hot
+     - 4.3377
+     - 4.6213
+     - met on the schematic
+   * - Gate stress, output pumped high, VDD lost with power_down never raised
+     - at most 5.5
+     - 4.6213
+     - V
+     - ff_hot
+     - 4.3475
+     - 4.6213
+     - met on the schematic
+   * - Gate stress, 5.0 V held on outp in high-impedance power-down as VDD is lost
+     - at most 5.5
+     - 4.9927
+     - V
+     - ff_hot
+     - 4.5
+     - 4.9927
+     - met on the schematic
+   * - Settled gate stress with VDD absent and 5.0 V held on outp
+     - at most 5.5
+     - 4.9986
+     - V
+     - ff_hot
+     - 4.8122
+     - 4.9986
+     - met on the schematic
+   * - Settled gate stress with VDD absent and 6 V held on outp, outside the datasheet's rule
+     - at most 5.5
+     - 5.9983
+     - V
+     - ff_hot
+     - 5.7513
+     - 5.9983
+     - missed on the schematic (stretch)
+   * - Drain stress, VDD lost, power_down raised as VDD falls through 1.5 V
+     - at most 10.5
+     - 7.9602
+     - V
+     - ff_hot
+     - 7.8342
+     - 7.9602
+     - met on the schematic
+   * - Drain stress, VDD lost, VDD lost with power_down never raised
+     - at most 10.5
+     - 7.9602
+     - V
+     - ff_hot
+     - 7.8342
+     - 7.9602
+     - met on the schematic
+   * - Drain stress, VDD lost, 6 V held on outp in high-impedance power-down
+     - at most 10.5
+     - 6.0035
+     - V
+     - ff_hot
+     - 6.0019
+     - 6.0035
+     - met on the schematic
+   * - Drain stress, VDD lost, 5.0 V held on outp in high-impedance power-down
+     - at most 10.5
+     - 5.0028
+     - V
+     - ff_hot
+     - 5.0015
+     - 5.0028
+     - met on the schematic
+   * - Capacitor stress, VDD lost, power_down raised as VDD falls through 1.5 V
+     - at most 5
+     - 3.9822
+     - V
+     - ff_hot
+     - 3.8801
+     - 3.9822
+     - met on the schematic
+   * - Capacitor stress, VDD lost, VDD lost with power_down never raised
+     - at most 5
+     - 3.9822
+     - V
+     - ff_hot
+     - 3.8969
+     - 3.9822
+     - met on the schematic
+   * - Capacitor stress, VDD lost, 6 V held on outp in high-impedance power-down
+     - at most 5
+     - 2.5679
+     - V
+     - ff_hot
+     - 2.4775
+     - 2.5679
+     - met on the schematic
+   * - Capacitor stress, VDD lost, 5.0 V held on outp in high-impedance power-down
+     - at most 5
+     - 2.5679
+     - V
+     - ff_hot
+     - 2.4775
+     - 2.5679
      - met on the schematic
    * - Falls of ready in the drive run while power_down and hiz are steady
      - at most 0
@@ -319,6 +494,70 @@ OpenROAD flow.
      - 0
      - met on the schematic
    * - Falls of ready in the modes run away from its own mode changes
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, drive run
+     - at most 0
+     - 1
+     -  
+     - tt sample 9
+     - 0
+     - 1
+     - missed on the schematic
+   * - High-pump plate cycles missing against the clock's count, drive run
+     - at most 0
+     - 0
+     -  
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, modes run
+     - at most 0
+     - 2
+     -  
+     - tt
+     - 0
+     - 2
+     - missed on the schematic
+   * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, power-down run
+     - at most 0
+     - 0
+     -  
+     - ff_hot
+     - 0
+     - 0
+     - met on the schematic
+   * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, high-impedance run
+     - at most 0
+     - 0
+     -  
+     - tt temp=27
+     - 0
+     - 0
+     - met on the schematic
+   * - High-pump plate cycles missing against the clock's count, modes run
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, model's macro run
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - High-pump plate cycles missing against the clock's count, model's macro run
      - at most 0
      - 0
      -  
