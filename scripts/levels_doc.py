@@ -35,7 +35,13 @@ FIGURES = (
     ("wake_us",       "Wake-up to 90 %",                      "us", None),
     ("supply_ua",     "Supply current",                       "uA", None),
     ("ready_falls",   "False restarts (falls of ready)",      "",   None),
+    ("state_changes", "Flip-flop and latch state changes away from their inputs", "", None),
+    ("missing_cycles", "Missing high-pump plate cycles",     "",   None),
 )
+# figures of the state count, which the bench's post command writes to post.log
+POST_FIGURES = ("state_changes", "missing_cycles")
+# figures judged at most 0 at every level
+NEVER = ("ready_falls",) + POST_FIGURES
 MODEL_FIGURES = ("model_vmid_open_v", "model_rout_kohm", "model_reservoir_pf", "model_alpha", "model_vd_v")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -75,9 +81,14 @@ def drive_runs(folder):
         match = DRIVE_FOLDER.match(run.name)
         if not match or match["corner"] not in CORNERS or int(match["level"]) >= len(codes):
             raise LevelsError(f"{run} is not a drive run at a known corner and level")
-        log = run / "run.log"
+        log, post = run / "run.log", run / "post.log"
         key = (match["corner"], codes[int(match["level"])])
-        runs[key] = read_log(log, {name for name, *_ in FIGURES}) if log.is_file() else None
+        if not log.is_file():
+            runs[key] = None
+            continue
+        runs[key] = read_log(log, {name for name, *_ in FIGURES} - set(POST_FIGURES))
+        if post.is_file():
+            runs[key] |= read_log(post, set(POST_FIGURES))
     if not runs:
         raise LevelsError(f"{folder} holds no drive run")
     return runs
@@ -142,7 +153,7 @@ def bounds(limits, figure, corner, code, set_point):
     """(min, max) that a figure is judged against at one corner and level, or None."""
     if figure == "vmid_max_v":
         return None, set_point + CEILING_MARGIN
-    if figure == "ready_falls":
+    if figure in NEVER:
         return None, 0
     if code != JUDGED_LEVEL or figure not in limits:
         return None
@@ -223,7 +234,10 @@ def render(runs, blocks, limits):
         "",
         "The specification's rows are judged at level 10 only. Vmid's highest value",
         f"is judged at every level against the set point plus {CEILING_MARGIN:g} V, and",
-        "a run must never restart the sequencer.",
+        "a run must never restart the sequencer. A run's figures count only where",
+        "no flip-flop or latch changed state away from its clock and asynchronous",
+        "inputs and no high-pump plate cycle went missing (the state count of the",
+        "drive bench's post command, scripts/state_changes.py).",
         "",
         "2. Figures",
         "==========",

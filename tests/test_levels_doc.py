@@ -138,3 +138,41 @@ def test_limits_without_drive_rows_fail(tmp_path):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "x"\nfigure = "idle.supply_na"\nmax = 1\n')
     with pytest.raises(levels_doc.LevelsError):
         levels_doc.read_limits(tmp_path / "limits.toml")
+
+
+def test_state_count_is_read_from_the_post_log():
+    runs = levels_doc.drive_runs(CASES / "good/drive")
+    assert runs["tt", "00"]["state_changes"] == 2
+    assert runs["tt", "10"]["state_changes"] == 0
+    assert runs["tt", "10"]["missing_cycles"] == 0
+
+
+def test_stray_state_change_fails_at_every_level():
+    table, failures = record()
+    assert table["tt", "00", "state_changes"] == "2 fails"
+    assert table["tt", "10", "state_changes"] == "0"
+    assert ("level 00 at tt: flip-flop and latch state changes away from their inputs 2, at most 0"
+            in failures)
+
+
+def test_missing_cycle_fails(tmp_path):
+    shutil.copytree(CASES / "good/drive", tmp_path / "drive")
+    (tmp_path / "drive/tt_level_2.0/post.log").write_text("state_changes = 0\nmissing_cycles = 1\n")
+    runs = levels_doc.drive_runs(tmp_path / "drive")
+    table, failures = levels_doc.cells(runs, levels_doc.block_runs(CASES / "good/blocks"),
+                                       levels_doc.read_limits(LIMITS))
+    assert table["tt", "10", "missing_cycles"] == "1 fails"
+    assert "level 10 at tt: missing high-pump plate cycles 1, at most 0" in failures
+
+
+def test_run_without_post_log_has_no_state_count():
+    table, failures = record()
+    assert table["tt", "11", "state_changes"] == "failed"
+    assert "level 11 at tt: no ready_falls, state_changes, missing_cycles" in failures
+
+
+def test_garbled_post_log_fails(tmp_path):
+    shutil.copytree(CASES / "good/drive", tmp_path / "drive")
+    (tmp_path / "drive/tt_level_2.0/post.log").write_text("state_changes = many\n")
+    with pytest.raises(levels_doc.LevelsError):
+        levels_doc.drive_runs(tmp_path / "drive")
