@@ -73,10 +73,28 @@ cloadn   load_n   0      10p
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* Time step bounded as in the drive bench
+* Time step bounded as in the drive bench. Every flip-flop's and latch's
+* clock, data, asynchronous input and output and the high-pump plates are
+* saved for the state count, as in the drive bench.
 .save i(vsupply) i(vsequencer) i(vreference) i(vregulator) i(vclock) i(vmid_pump) i(vcore)
 +      i(vcore_vmid) i(vregulator_vmid) i(vload_p) i(vload_n)
-+      v(outp) v(outn) v(vmid) v(ready) v(vlogic)
++      v(outp) v(outn) v(vmid) v(ready) v(vlogic) v(vdd) v(clk) v(power_down) v(hiz) v(drive)
++      v(vdd_sequencer) v(vdd_reference) v(vdd_regulator) v(vdd_clock) v(vdd_mid_pump) v(vdd_core)
++      v(skip) v(skip_shifted) v(reset_p) v(reset_n) v(run_p) v(run_n) v(precharge)
++      v(clock_enable) v(reference_enable) v(phi1) v(phi2)
++      v(xcore.xside_p_plate_a) v(xcore.xside_p_plate_b)
++      v(xcore.xside_n_plate_a) v(xcore.xside_n_plate_b)
++      v(xsequencer.gated_clock) v(xsequencer.enable)
++      v(xsequencer.released) v(xsequencer.released_d)
++      v(xsequencer.count_0) v(xsequencer.count_0_d)
++      v(xsequencer.count_1) v(xsequencer.count_1_d)
++      v(xsequencer.count_2) v(xsequencer.count_2_d)
++      v(xsequencer.hiz_meta) v(xsequencer.hiz_sync)
++      v(xsequencer.power_down_meta) v(xsequencer.power_down_sync)
++      v(xclock.ck1_b) v(xclock.ck2_b) v(xclock.skipping) v(xclock.skipping_shifted)
++      v(xclock.allow_p) v(xclock.allow_n) v(xclock.running_p) v(xclock.running_n)
++      v(xregulator.clock_p) v(xregulator.clock_n) v(xregulator.high_d)
++      v(xregulator.decision) v(xregulator.decision_shifted)
 .tran 20n 122u uic
 
 .control

@@ -65,6 +65,17 @@ clock driver and mid pump then draw 20 uA from VDD. That is the plate strays'
 share (1 - alpha) C2 Vmid a cycle and the level shifters' own current at
 2 MHz, and it is spent on an output that no longer moves.
 
+The same split at tt on the tree of commit 60ebe76 (flip-flops with weak
+keepers and a local clock pair, the buffered skip-latch input, the supply-loss
+discharge; ``signoff sim signoff/gaylift_pump.toml supply_split --corner
+tt``, whose state count read 0 stray changes and 0 missing plate cycles)
+totalled 41.72 uA against the drive bench's 41.63 uA: clock_driver 28.90,
+mid_pump 8.63, reference 2.27, mid_regulator 1.40, sequencer 0.41 and hv_core
+0.11 uA. hv_core drew 8.27 uA from Vmid and the divider 0.37 uA, the
+electrodes took 1.42 uA, and the clock driver and mid pump together drew
+4.34 times what Vmid delivered. No cut was made between the two trees; the
+causes of the 1.25 uA difference were not traced.
+
 2. Attempts
 -----------
 
