@@ -137,16 +137,19 @@ offsets: all
 	signoff sim $(CONFIG) drive --corner ss_cold,ff_hot --samples 0 --at drive_delay=$(OFFSETS) --out build/offsets/drive
 	signoff sim $(CONFIG) reset --corner ss_cold,ff_hot --samples 0 --at reset_delay=$(OFFSETS) --out build/offsets/reset
 
-# Whole macro at every level and corner, recorded in doc/levels.rst, about 2
-# CPU hours. A failed run or row still leaves its record, and make then ends
-# with an error. LEVEL_CORNERS and LEVEL_CODES (0 to 3) narrow the sweep.
+# Whole macro at every level and corner, recorded in doc/levels.rst, about 5
+# CPU hours (16 drive runs of 15 to 31 CPU minutes each, six side by side). A
+# failed run or row still leaves its record, and make then ends with an error.
+# LEVEL_CORNERS and LEVEL_CODES (0 to 3) narrow the sweep.
 LEVEL_CORNERS ?= tt,ss_cold,ff_cold,ff_hot
 LEVEL_CODES   ?= 0,1,2,3
+# runs side by side, one core each
+LEVEL_JOBS    ?= 2
 
 levels: all
 	status=0; \
-	signoff sim $(CONFIG) model trips --corner $(LEVEL_CORNERS) --samples 0 -j 2 --out build/levels/blocks || status=1; \
-	signoff sim $(CONFIG) drive --corner $(LEVEL_CORNERS) --samples 0 -j 2 --at level=$(LEVEL_CODES) --out build/levels/drive || status=1; \
+	signoff sim $(CONFIG) model trips --corner $(LEVEL_CORNERS) --samples 0 -j $(LEVEL_JOBS) --out build/levels/blocks || status=1; \
+	signoff sim $(CONFIG) drive --corner $(LEVEL_CORNERS) --samples 0 -j $(LEVEL_JOBS) --at level=$(LEVEL_CODES) --out build/levels/drive || status=1; \
 	$(PYTHON) scripts/levels_doc.py --drive build/levels/drive/spec/drive --blocks build/levels/blocks/spec \
 	    --limits signoff/gaylift_pump.limits.toml --output doc/levels.rst || status=1; \
 	exit $$status

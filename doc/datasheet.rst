@@ -85,7 +85,21 @@ diodes were pumped to until its side's next reset, so the new level appears
 from each side's next rising edge. The level input is not synchronised, so a
 change costs at most one wrong decision, one cycle's step of Vmid. The
 comparator's trip at each level and the levels reached by the whole macro are
-recorded in doc/levels.rst.
+recorded in doc/levels.rst, from the drive bench at every level and corner
+(make levels on the tree of commit 60ebe76). The table gives the settled
+output of the lower side there, lowest to highest over the four corners.
+
+===== ======= ================= ===============
+Level Vmid, V Settled output, V Highest Vmid, V
+===== ======= ================= ===============
+00    2.4     5.39 to 5.99      2.52
+01    2.7     6.26 to 6.81      2.80
+10    3.0     7.11 to 7.61      3.09
+11    3.2     7.69 to 8.13      3.26
+===== ======= ================= ===============
+
+At level 00 the output stays below the 6.0 V that the specification's window
+starts at, at every corner; the specification's rows hold at level 10.
 
 4. Electrical characteristics
 =============================
@@ -584,25 +598,27 @@ Only the typical corner is bound by the 60 uA limit.
 
 The supply current divides among the blocks as the table below gives. It
 comes from the supply split bench (the drive run with each block on its own
-supply source) at tt, run on the tree of commit 79f0342 with the sequencer's
-own flip-flops, where it totalled 42.97 uA against the drive bench's 42.93 uA.
+supply source) at tt, ``signoff sim signoff/gaylift_pump.toml supply_split
+--corner tt`` on the tree of commit 60ebe76, where it totalled 41.72 uA
+against the drive bench's 41.63 uA, with no flip-flop or latch changing
+state away from its inputs and no plate cycle missing.
 
 ============= =========== =======
 Block         uA from VDD Share
 ============= =========== =======
-clock_driver  29.92       69.6 %
-mid_pump       8.96       20.8 %
-reference      2.27        5.3 %
-mid_regulator  1.43        3.3 %
-sequencer      0.28        0.7 %
+clock_driver  28.90       69.3 %
+mid_pump       8.63       20.7 %
+reference      2.27        5.4 %
+mid_regulator  1.40        3.3 %
+sequencer      0.41        1.0 %
 hv_core        0.11        0.3 %
-total         42.97      100 %
+total         41.72       100 %
 ============= =========== =======
 
 The clock driver's share holds the mid pump's plate drivers, so it and the
-mid pump's own share together carry everything that Vmid delivers: 8.57 uA
-into hv_core and 0.37 uA into the divider, at 4.35 uA from VDD for each uA
-from Vmid. The electrodes take 1.57 uA of it. Once an output has settled, its
+mid pump's own share together carry everything that Vmid delivers: 8.27 uA
+into hv_core and 0.37 uA into the divider, at 4.34 uA from VDD for each uA
+from Vmid. The electrodes take 1.42 uA of it. Once an output has settled, its
 side still draws about 4 uA from Vmid in plate strays and level-shifter
 current. Two cuts toward 35 uA were tried and neither was kept
 (doc/failures/supply_current_cuts.rst).

@@ -460,8 +460,12 @@ For H1 to H8 and J1 to J5, the runs named below showed the following.
   3.5 V reached 8.61 V at ff_cold and 9.00 V at ff_hot with at most 4.94 V
   of gate, 9.37 V of drain and 4.81 V of capacitor stress; with Vmid at
   3.5 V at ss_cold the shifters of hv_core and the precharge shifter still
-  flipped. Vmid's highest value at level 11 was 3.249 V in the whole macro
-  (make levels, default charge tolerance, 5 of 16 runs).
+  flipped. In the whole macro at every level and corner (make levels on the
+  tree of commit 60ebe76, 16 drive runs, each with no stray flip-flop or
+  latch change and no missing plate cycle) Vmid's highest value stayed within
+  its set point plus 0.3 V at every level, 3.265 V at level 11 (ff_cold) at
+  most, and the settled output ran from 5.39 V (level 00, ss_cold) to 8.13 V
+  (level 11, ff_hot); doc/levels.rst gives the model beside each figure.
 * J5: not built yet; the drawn blocks other than hv_core are later work.
 
 4. Departures from the plan
