@@ -135,6 +135,66 @@ clock source without breakpoints took 26,496 iterations but stepped over
 whole clock edges (doc/failures/latch_flips_step_control.rst), and device
 bypass changed the supply current, as above.
 
+On a quiet machine. The drive run at tt on the tree of commit 60ebe76
+(``signoff sim signoff/gaylift_pump.toml drive --corner tt --samples 0``,
+alone on the 8-core machine) took 735.6 s, 12.3 CPU minutes: 152,458 Newton
+iterations over 22,971 accepted and 8,257 rejected time points, 558.2 s of
+device load, 80.9 s of factoring and 22.4 s of solving, so 4.8 ms an
+iteration, 3.7 ms of it in the devices. The macro now holds 876 MOS
+instances (sequencer 385, clock driver 263, regulator 112, core 76,
+reference 24, mid pump 16) and the bench's buffers 36. The same run took
+18.3 CPU minutes in the CI run of commit 46e7e28, so the CPU minutes of a CI
+log, with eight runs side by side, are about 1.5 times those of a quiet
+machine; a 40 us cut of it took about 8.8 ms an iteration with seven runs
+side by side.
+
+Where the points fall, from the same run's time vector: 94 accepted points
+in each 500 ns clock period of the measured period and 100 during the
+wake-up. About 47 fall within 60 ns after the clock's rising edge (clock
+gate, phase 2 falling, the delay stages, phase 1 rising, the plate drivers
+and the pump), about 40 within 70 ns after its falling edge, and one every
+20 ns between, at the step bound. Between the edges the trapezoidal rule
+leaves a point-to-point ringing on the stiff nodes (7 mV on ck1_b, 2 mV on
+a plate line) that does not decay but stays within the truncation tolerance.
+
+Damping that ringing, on a cut of the same run to its first 40 us (wake-up
+and 18 us of drive) with seven runs side by side, Newton iterations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration
+     - accepted / rejected points
+     - iterations
+     - change
+   * - trapezoidal (kept)
+     - 7,672 / 2,614
+     - 50,824
+     -
+   * - xmu = 0.45
+     - 7,048 / 2,718
+     - 52,878
+     - +4.0 %
+   * - xmu = 0.4
+     - 6,706 / 2,708
+     - 51,195
+     - +0.7 %
+   * - xmu = 0.3
+     - 6,593 / 2,822
+     - 53,048
+     - +4.4 %
+   * - xmu = 0.2
+     - 6,726 / 2,954
+     - 54,618
+     - +7.5 %
+   * - gear
+     - 12,285 / 5,345
+     - 95,390
+     - +88 %
+
+Damping takes up to 14 % fewer accepted points, but each point then needs
+more iterations and more points are rejected, so none was kept.
+
 Fix. None within the options: the budget needs about half the device
 evaluations of the present run. What would reach it is a change of the
 circuit or of the bench's definition (fewer transistors on the clock's path,
