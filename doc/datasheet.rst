@@ -113,7 +113,7 @@ signoff/pending lists the rows still missed, with their figures.
 
 .. results: written by scripts/results_table.py
 
-The table below is signoff's spec/table.md of the CI run of commit 46e7e28.
+The table below is signoff's spec/table.md of the CI run of commit 555f75b.
 Every whole-macro figure comes from the extracted high-voltage core (Magic's
 extraction of layout/hv_core.tcl with its wiring capacitance, each MIM's plate
 coupling counted once and the kit's deep n-well capacitance on each junction) and
@@ -517,12 +517,12 @@ project's own flip-flops. The logic rows come from Icarus and the stock OpenROAD
      - met on the schematic
    * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, drive run
      - at most 0
-     - 1
-     -  
-     - tt sample 9
      - 0
-     - 1
-     - missed on the schematic
+     -  
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
    * - High-pump plate cycles missing against the clock's count, drive run
      - at most 0
      - 0
@@ -533,12 +533,12 @@ project's own flip-flops. The logic rows come from Icarus and the stock OpenROAD
      - met on the schematic
    * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, modes run
      - at most 0
-     - 2
+     - 0
      -  
      - tt
      - 0
-     - 2
-     - missed on the schematic
+     - 0
+     - met on the schematic
    * - Flip-flop and latch outputs changed away from their clock and asynchronous inputs, power-down run
      - at most 0
      - 0

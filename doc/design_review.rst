@@ -428,14 +428,13 @@ For H1 to H8 and J1 to J5, the runs named below showed the following.
   18.0, 89.5 and 103.0 us); with chgtol = 1e-16 it counted no stray change
   and no missing cycle at 277,006 Newton iterations against 173,973. With the
   project's flip-flops, now with weak keepers and a local clock pair, a 20 ns
-  step bound and the buffered skip-latch input, the CI run of commit 46e7e28
-  printed ready_falls 0 and no missing plate cycle in all 20 drive runs,
-  4 modes runs and 4 model macro runs, and no stray change in the idle,
-  high-impedance and supply-loss runs. It counted one stray change in drive
-  sample 9 and two in the modes run at tt, each the sequencer's count_0
-  settling 35 ns after a clock edge that came 3.5 ns after power_down
-  released it, a recovery race that the count now takes as a cause (0 on
-  every raw file of that run) and that signoff/pending keeps as a design
+  step bound and the buffered skip-latch input, the CI run of commit 555f75b
+  printed ready_falls 0, no missing plate cycle and no stray change in all
+  20 drive runs, 4 modes runs and 4 model macro runs and in the idle,
+  high-impedance and supply-loss runs. The count takes the sequencer's
+  count_0, released by power_down within a few nanoseconds of the first
+  gated clock edge after a wake-up and settling up to 35 ns late, as a
+  recovery race with a cause; signoff/pending keeps that race as a design
   item. The kit's cells in the macro runs stay open (H4).
 * H6, J3: on the supply-loss bench (signoff sim on the tree of commit
   756e9a8, extracted core), VDD lost without power_down took the reset
@@ -450,9 +449,12 @@ For H1 to H8 and J1 to J5, the runs named below showed the following.
 * H7, J1: the drive run is 122 us long, the modes run 126 us and the idle
   run 0.95 ms, the clock source ramps in 10 ns, and the CI log prints each
   run's and each bench's CPU time, the total and the 2-core projection. The
-  CI run of commit 46e7e28 took 17.5 to 30.9 CPU minutes a drive run, 5055 s
-  on 8 cores and 573.9 CPU minutes, with a 2-core projection of 290.1
-  minutes, far over the 180 CPU minutes and 100 minutes; open.
+  CI run of commit 555f75b took 18.1 to 34.5 CPU minutes a drive run, 5708 s
+  on 8 cores and 619.3 CPU minutes, with a 2-core projection of 313.1
+  minutes, far over the 180 CPU minutes and 100 minutes; open. Alone on the
+  machine the drive run at tt took 12.3 CPU minutes, and damped trapezoidal
+  integration and gear took more Newton iterations, not fewer
+  (doc/failures/drive_cpu_time.rst).
 * H8: every row was run at the new corners in the CI run of commit 756e9a8;
   section 2 of the README lists the figures.
 * J2, J4: the comparator's trip was within 1.9 % of its set point at every
