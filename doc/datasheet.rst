@@ -107,7 +107,10 @@ starts at, at every corner; the specification's rows hold at level 10.
 The table below holds every row of the specification with its limit, its
 worst value and the corner where it was found, at 1.62 V for ss_cold, 1.8 V
 for tt and 1.98 V for ff_cold and ff_hot, with 10 pF on each output and a
-10 kHz drive.
+10 kHz drive. The high-impedance leakage is measured in power-down
+high-impedance mode entered from power-down, where neither high pump has run
+and the cascodes' gate line vcas rests one diode below VDD. After driving,
+while vcas still holds its pumped level, the leakage is higher.
 
 signoff/pending lists the rows still missed, with their figures.
 
@@ -636,9 +639,15 @@ at the four corners is shown below.
 
 .. image:: wake_up.png
 
-In power-down only the clk input gate toggles, and the supply current stays
-below 200 nA at the fast corner and 85 C with clk running or stopped. The mid
-pump's drivers sit behind an hvt header that is off in power-down.
+In power-down only the clk input gate toggles. Once settled, the supply
+current is below 200 nA at the fast corner and 85 C with clk running or
+stopped, averaged from 0.8 to 0.9 ms after the supply ramp starts with clk
+running and from 0.91 to 0.95 ms with it stopped. Directly after the supply
+ramp the current is above 200 nA, while the mid pump's stage capacitors charge
+from VDD through its diodes. At ff_hot it falls below 200 nA about 0.13 ms
+after the ramp starts (idle bench, ``signoff sim signoff/gaylift_pump.toml
+idle --corner ff_hot`` on the tree of commit f754a24). The mid pump's drivers
+sit behind an hvt header that is off in power-down.
 
 6. Application notes
 ====================

@@ -74,7 +74,9 @@ section 3 says where that is kept.
    * - R7
      - The idle window caught power-on charging (86 to 370 nA at ff_hot).
      - serious
-     - Idle current averaged from 0.8 to 1.0 ms, Vmid - VDD printed at 0.8 ms.
+     - Idle current averaged from 0.8 to 0.9 ms with clk running and from
+       0.91 to 0.95 ms with it stopped, and given in the datasheet as the
+       settled current. Vmid - VDD printed at 0.8 ms.
      - idle bench at ff_hot (supply_na and early_na agree)
    * - R8
      - Complementary level-shifter outputs drive high-pump nodes to -2 to -4 V.
