@@ -643,8 +643,8 @@ In power-down only the clk input gate toggles. Once settled, the supply
 current is below 200 nA at the fast corner and 85 C with clk running or
 stopped, averaged from 0.8 to 0.9 ms after the supply ramp starts with clk
 running and from 0.91 to 0.95 ms with it stopped. Directly after the supply
-ramp the current is above 200 nA, while the mid pump's stage capacitors charge
-from VDD through its diodes. At ff_hot it falls below 200 nA about 0.13 ms
+ramp the current is higher, while the mid pump's stage capacitors charge from
+VDD through its diodes. At ff_hot it stays above 200 nA until about 0.13 ms
 after the ramp starts (idle bench, ``signoff sim signoff/gaylift_pump.toml
 idle --corner ff_hot`` on the tree of commit f754a24). The mid pump's drivers
 sit behind an hvt header that is off in power-down.
